@@ -1,0 +1,45 @@
+kontra-rail loop gain
+.include ../ip/kontra_rail.spice
+
+* supply, reference and pins
+vin vin 0 {vdd}
+vref ref_source 0 1.2
+rref ref_source vref 10k
+ven en_source 0 1.8
+ren en_source en 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* blocks wired as in the top cell, with the loop opened at the divider top
+xcontrol vin 0 en trim3 trim2 trim1 trim0 en_i en_b t3 t2 t1 t0 t3_b t2_b t1_b t0_b control
+xbias vin 0 en_i en_b ib bias
+xamp vin 0 vref fb ib en_i en_b pg error_amp
+xpass vin 0 pg vout en_i en_b pass_stage
+xdivider top 0 fb t3 t2 t1 t0 t3_b t2_b t1_b t0_b divider
+cw_pg pg 0 30f
+cw_fb fb 0 5f
+cw_ib ib 0 5f
+cw_en_i en_i 0 15f
+cw_en_b en_b 0 15f
+
+* break: DC through the inductor, the stimulus through the capacitor
+lbreak vout top 1T
+cbreak stimulus top 1
+vstimulus stimulus 0 dc 0 ac 1
+
+* output capacitor and load
+cout vout esr_node 1u
+resr esr_node 0 {esr}
+iload vout 0 {iload}
+
+.control
+setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+op
+require_range v(vout) 1.7 1.9 loop_vout_v
+ac dec 50 1 100meg
+let loop_gain = -v(vout)/v(top)
+measure_loop loop_gain pm_deg ugf_hz
+.endc
+.end

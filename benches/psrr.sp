@@ -1,0 +1,29 @@
+kontra-rail supply rejection at 10 mA
+.include ../ip/kontra_rail.spice
+
+* supply with the ripple stimulus, reference and pins
+vin vin 0 dc {vdd} ac 1
+vref ref_source 0 1.2
+rref ref_source vref 10k
+ven en_source 0 1.8
+ren en_source en 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* regulator, output capacitor and load
+xdut vin 0 vout vref en trim3 trim2 trim1 trim0 kontra_rail
+cout vout esr_node 1u
+resr esr_node 0 0.1
+iload vout 0 10m
+
+.control
+setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+op
+require_range v(vout) 1.7 1.9 psrr_vout_v
+ac dec 20 100 10meg
+measure_rejection v(vout) v(vin) 10k psrr_10k_db
+measure_rejection v(vout) v(vin) 100k psrr_100k_db
+.endc
+.end

@@ -1,0 +1,54 @@
+kontra-rail start-up after enable
+.include ../ip/kontra_rail.spice
+
+* supply, reference and pins shared by three regulators
+vin vin 0 {vdd}
+vref ref_source 0 1.2
+ven en_source 0 pwl(0 0 10u 0 10.01u 1.8)
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* unloaded
+rref_open ref_source vref_open 10k
+ren_open en_source en_open 1k
+xopen vin 0 vout_open vref_open en_open trim3 trim2 trim1 trim0 kontra_rail
+cout_open vout_open esr_open 1u
+resr_open esr_open 0 0.1
+
+* at 1 mA
+rref_load ref_source vref_load 10k
+ren_load en_source en_load 1k
+xload vin 0 vout_load vref_load en_load trim3 trim2 trim1 trim0 kontra_rail
+cout_load vout_load esr_load 1u
+resr_load esr_load 0 0.1
+iload vout_load 0 1m
+
+* output shorted, for the current limit
+rref_short ref_source vref_short 10k
+ren_short en_source en_short 1k
+xshort vin 0 vout_short vref_short en_short trim3 trim2 trim1 trim0 kontra_rail
+vshort vout_short 0 0
+
+.control
+setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+save v(vout_open) v(vout_load) i(vshort) v(xopen.xbias.rtop) v(xopen.xbias.rbot) v(xload.xbias.rtop) v(xload.xbias.rbot)
+tran 0.05u 300u
+
+* bias current, read as the voltage across the bias resistor
+let bias_open = v(xopen.xbias.rtop) - v(xopen.xbias.rbot)
+let bias_load = v(xload.xbias.rtop) - v(xload.xbias.rbot)
+measure_settle bias_open 10u 250u 300u 0.1 0.03 0.2 bias_settle_us
+measure_settle bias_load 10u 250u 300u 0.1 0.03 0.2 bias_settle_us
+
+* output into its 2 % band
+measure_settle v(vout_open) 10u 250u 300u 0.02 1.7 1.9 settle_us overshoot_mv
+measure_settle v(vout_load) 10u 250u 300u 0.02 1.7 1.9 settle_us overshoot_mv
+
+* current limit
+meas tran st_short avg i(vshort) from=250u to=300u
+let st_limit = st_short*1e3
+echo "current_limit_ma = $&st_limit"
+.endc
+.end

@@ -1,0 +1,11 @@
+settle, approach from above
+* expect settle_us 35.6 0.3
+* expect overshoot_mv 100 0.5
+va a 0 pwl(0 0 10u 0 20u 1.9 60u 1.8)
+ra a 0 1k
+.control
+setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+tran 0.05u 200u
+measure_settle v(a) 10u 150u 200u 0.02 1.7 1.9 settle_us overshoot_mv
+.endc
+.end
