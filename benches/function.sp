@@ -18,11 +18,11 @@ rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
-* regulator, output capacitor and load
+* regulator, output capacitor and 1 mA load
 xdut vin 0 vout vref en trim3 trim2 trim1 trim0 kontra_rail
 cout vout esr_node 1u
 resr esr_node 0 0.1
-iload vout 0 1m
+rload vout 0 1.8k
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )

@@ -36,10 +36,13 @@ iload vout 0 {iload}
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+* keep the operating point, because a script call leaves its own empty circuit behind
 op
-require_range v(vout) 1.7 1.9 loop_vout_v
-ac dec 50 1 100meg
+let lp_vout = v(vout)
+set lp_vout = "$&lp_vout"
+ac dec 40 10m 100meg
 let loop_gain = -v(vout)/v(top)
+require_range $lp_vout 1.7 1.9 loop_vout_v
 measure_loop loop_gain pm_deg ugf_hz
 .endc
 .end

@@ -36,6 +36,7 @@ echo "vout_at_input_high_v = $&pn_vout"
 * read them again at the low input level
 alter vlevel dc = 0.4
 op
+let pn_supply = v(vin)
 foreach pn_name en_i t3 t2 t1 t0
   let pn_true = v(xdut.$pn_name)/pn_supply
   echo "input_low_true_frac = $&pn_true"

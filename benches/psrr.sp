@@ -20,9 +20,12 @@ iload vout 0 10m
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+* keep the operating point, because a script call leaves its own empty circuit behind
 op
-require_range v(vout) 1.7 1.9 psrr_vout_v
+let ps_vout = v(vout)
+set ps_vout = "$&ps_vout"
 ac dec 20 100 10meg
+require_range $ps_vout 1.7 1.9 psrr_vout_v
 measure_rejection v(vout) v(vin) 10k psrr_10k_db
 measure_rejection v(vout) v(vin) 100k psrr_100k_db
 .endc

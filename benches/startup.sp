@@ -23,7 +23,7 @@ ren_load en_source en_load 1k
 xload vin 0 vout_load vref_load en_load trim3 trim2 trim1 trim0 kontra_rail
 cout_load vout_load esr_load 1u
 resr_load esr_load 0 0.1
-iload vout_load 0 1m
+rload vout_load 0 1.8k
 
 * output shorted, for the current limit
 rref_short ref_source vref_short 10k
@@ -36,6 +36,11 @@ setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
 save v(vout_open) v(vout_load) i(vshort) v(xopen.xbias.rtop) v(xopen.xbias.rbot) v(xload.xbias.rtop) v(xload.xbias.rbot)
 tran 0.05u 300u
 
+* current limit
+meas tran st_short avg i(vshort) from=250u to=300u
+let st_limit = st_short*1e3
+echo "current_limit_ma = $&st_limit"
+
 * bias current, read as the voltage across the bias resistor
 let bias_open = v(xopen.xbias.rtop) - v(xopen.xbias.rbot)
 let bias_load = v(xload.xbias.rtop) - v(xload.xbias.rbot)
@@ -46,9 +51,5 @@ measure_settle bias_load 10u 250u 300u 0.1 0.03 0.2 bias_settle_us
 measure_settle v(vout_open) 10u 250u 300u 0.02 1.7 1.9 settle_us overshoot_mv
 measure_settle v(vout_load) 10u 250u 300u 0.02 1.7 1.9 settle_us overshoot_mv
 
-* current limit
-meas tran st_short avg i(vshort) from=250u to=300u
-let st_limit = st_short*1e3
-echo "current_limit_ma = $&st_limit"
 .endc
 .end

@@ -8,8 +8,9 @@ rref ref_source vref 10k
 ven en_source 0 pwl(0 0 10u 0 10.01u 1.8)
 ren en_source en 1k
 
-* trim pins count from -8 at 200 us, one code every 40 us
-vtrim3 trim3_source 0 pulse(0 1.8 200u 10n 10n 320u 640u)
+* trim pins count up from -8, one code every 40 us from 200 us
+* Code -8 is set before enable, because only the load can pull the output down to it.
+vtrim3 trim3_source 0 pwl(0 1.8 520u 1.8 520.01u 0)
 vtrim2 trim2_source 0 pulse(0 1.8 360u 10n 10n 160u 320u)
 vtrim1 trim1_source 0 pulse(0 1.8 280u 10n 10n 80u 160u)
 vtrim0 trim0_source 0 pulse(0 1.8 240u 10n 10n 40u 80u)
@@ -18,11 +19,11 @@ rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
-* regulator, output capacitor and load
+* regulator, output capacitor and 1 mA load
 xdut vin 0 vout vref en trim3 trim2 trim1 trim0 kontra_rail
 cout vout esr_node 1u
 resr esr_node 0 0.1
-iload vout 0 1m
+rload vout 0 1.8k
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
