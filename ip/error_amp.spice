@@ -1,0 +1,58 @@
+* kontra-rail error amplifier
+.subckt error_amp vin gnd vref fb ib en_i en_b pg
+
+* mirror the bias current
+xmb ib ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ takes the 2 uA, unit of the NMOS mirrors
+xmt tail ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 6x MB, 12 uA tail
+xmln ls ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.5 uA shifter sink
+xmld lt ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ copy of MLN keeps the pair balanced
+xmlim cs ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=480 l=2 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ 80x MB, 160 uA driver cap
+xmnp pb ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.5 uA into the PMOS reference
+xmpb pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS reference diode
+xmpr vrep pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6x, 3 uA into the replica stack, low vrep impedance
+xmpc cg pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA cascode bias
+
+* cut the bias when disabled
+xmen ib en_b gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the NMOS bias line
+xmpe pb en_i vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the PMOS bias line
+
+* compare vref with fb
+xm1 c1 vref tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion, g_m near 110 uS at 6 uA
+xm2 c2 fb tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches M1
+xmc1 d1 cg c1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twin of MC2
+xmc2 d2 cg c2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the M2 drain, so fb sees no Miller load
+xmcb cg cg tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense, so the cascode gate sits one V_GS above the tail
+
+* load the pair
+xm3 d1 d1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ V_SG fits at 2.1 V, narrow to keep d1 and d2 light
+xm4 d2 d1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long, r_o near 8 MOhm against RL
+
+* shift d2 and d1 down
+xmls d2 d2 ls gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dense native, V_GS 0.4 V at ff 85 C, 0.64 V at ss -40 C
+xmlt d1 d1 lt gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of MLS on d1
+
+* set A1 against the replica level
+xrl d2 vrep gnd sky130_fd_pr__res_high_po w=0.35 l=590 $ 590 kOhm, A1 36 dB with r_o4 and vrep in the loop
+xmrs vrep vrep rm gnd sky130_fd_pr__nfet_05v0_nvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MLS density at twice its current
+xmrc rm rm gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ MCS density at 1 mA load
+
+* drive the pass gate
+xmcs pg ls cs gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ g_m/I_D about 8 at 10 mA, small gate keeps d2 light
+xmd pg pg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pass finger, N = 300
+
+* wire load estimates
+cw1 tail gnd 5f
+cw2 c1 gnd 3f
+cw3 c2 gnd 3f
+cw4 d1 gnd 5f
+cw5 d2 gnd 5f
+cw6 ls gnd 3f
+cw7 lt gnd 2f
+cw8 vrep gnd 3f
+cw9 rm gnd 2f
+cw10 cs gnd 10f
+cw11 cg gnd 3f
+cw12 pb gnd 5f
+cw13 pg gnd 10f
+cw14 ib gnd 10f
+.ends
