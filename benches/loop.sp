@@ -44,5 +44,11 @@ ac dec 40 10m 100meg
 let loop_gain = -v(vout)/v(top)
 require_range $lp_vout 1.7 1.9 loop_vout_v
 measure_loop loop_gain pm_deg ugf_hz
+
+* record the first stage and the feedback path
+let first_stage = v(xamp.d2)/v(fb)
+measure_pole first_stage a1_db d2_pole_hz
+let feedback = v(fb)/v(top)
+measure_pole feedback feedback_db fb_pole_hz
 .endc
 .end

@@ -17,7 +17,7 @@ EXPECT = re.compile(r"^\*\s*expect\s+(.*)$")
 
 def expectations(text):
     """Read the case's expected figures, or 'refused'."""
-    figures, refused = {}, False
+    figures, absent, refused = {}, set(), False
     for line in text.splitlines():
         match = EXPECT.match(line)
         if not match:
@@ -25,13 +25,15 @@ def expectations(text):
         words = match[1].split()
         if words == ["refused"]:
             refused = True
+        elif len(words) == 2 and words[0] == "absent":
+            absent.add(words[1])
         elif len(words) == 3:
             figures[words[0]] = (float(words[1]), float(words[2]))
         else:
             raise ValueError(f"unreadable expectation: {line}")
-    if refused == bool(figures):
+    if refused == bool(figures or absent):
         raise ValueError("a case expects either figures or a refusal")
-    return figures, refused
+    return figures, absent, refused
 
 
 def simulate(case, folder):
@@ -52,7 +54,7 @@ def simulate(case, folder):
 
 def judge(case, folder):
     """Return a list of faults; empty when the case passes."""
-    expected, refused = expectations(case.read_text())
+    expected, absent, refused = expectations(case.read_text())
     code, figures, errors = simulate(case, folder)
     if refused:
         if code != 0 or errors:
@@ -67,6 +69,7 @@ def judge(case, folder):
             faults.append(f"{name} not printed")
         elif abs(figures[name] - value) > tolerance:
             faults.append(f"{name} = {figures[name]:g}, expected {value:g} +/- {tolerance:g}")
+    faults += [f"{name} printed, expected none" for name in sorted(absent) if name in figures]
     return faults
 
 
