@@ -6,11 +6,13 @@ BENCH ?= function
 
 .PHONY: all regulator sim check signoff clean
 
+MAIN_BENCHES := function dropout load_step psrr iq startup
+
 # Run the regulator at the typical corner
 all: regulator
 
 regulator:
-	$(SIGNOFF) sim $(CONFIG) function --corner tt
+	for bench in $(MAIN_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # Run any bench at any corner, for example make sim BENCH=loop CORNER=slow
 sim:
