@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by working concrete cases through it by hand. Each fault found is kept below with the run that now covers it and what that run showed. A second reading of the plan against the specification added three more cases (SR1 to SR3). Every result quoted here comes from ``signoff run signoff/kontra_rail.toml`` or ``signoff sim`` on the same configuration, on the schematic with estimated wire loads.
+The plan was reviewed before any circuit existed, by working concrete cases through it by hand. Each fault found is kept below with the run that now covers it and what that run showed. A second reading of the plan against the specification added three more cases (SR1 to SR3). Unless a row says otherwise, every result quoted here comes from ``signoff run signoff/kontra_rail.toml`` or ``signoff sim`` on the same configuration, on the schematic with estimated wire loads.
 
 Faults in the plan
 ------------------
