@@ -21,9 +21,11 @@ setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
 save v(vout) v(xdut.xbias.rtop) v(xdut.xbias.rbot)
 tran 1u 10.5m
 
-* bias current and output, timed from the end of the ramp
+* read the final output
 meas tran rp_vout avg v(vout) from=10.4m to=10.5m
 echo "vout_v = $&rp_vout"
+
+* time the bias current and output from the end of the ramp
 let bias = v(xdut.xbias.rtop) - v(xdut.xbias.rbot)
 measure_settle bias 10m 10.4m 10.5m 0.1 0.03 0.2 bias_settle_us
 measure_settle v(vout) 10m 10.4m 10.5m 0.02 1.7 1.9 settle_us
