@@ -21,6 +21,7 @@ sim:
 # Run the project's own tests
 check:
 	python3 tests/run_measures.py
+	python3 tests/run_edge_caps.py
 
 # Run the whole sign-off
 signoff:

@@ -61,7 +61,7 @@ Run the regulator at the typical corner and print its main figures:
 
     make
 
-Run the project's own tests (the measurement scripts against signals with known answers):
+Run the project's own tests (the measurement scripts against signals with known answers, and the edge capacitance script against small netlists):
 
     make check
 
@@ -75,5 +75,6 @@ Run the project's own tests (the measurement scripts against signals with known 
 | benches/ | ngspice testbenches, one for each figure group |
 | benches/measure/ | ngspice scripts that the testbenches call to turn waveforms into figures |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | Tests of the measurement scripts, with their cases and planted faults |
+| layout/ | Layout scripts, and `layout/edge_caps.py`, which adds the res_high_po edge capacitance to Magic's netlist |
+| tests/ | Tests of the measurement and netlist scripts, with their cases and planted faults |
 | doc/ | The design review table and notes on design failures |
