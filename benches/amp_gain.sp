@@ -1,0 +1,50 @@
+kontra-rail error amplifier gain
+.include ../ip/kontra_rail.spice
+
+* supply, reference and pins
+vin vin 0 {vdd}
+vref ref_source 0 1.2
+rref ref_source vref 10k
+ven en_source 0 1.8
+ren en_source en 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* blocks wired as in the top cell, with the loop opened at the divider top
+xcontrol vin 0 en trim3 trim2 trim1 trim0 en_i en_b t3 t2 t1 t0 t3_b t2_b t1_b t0_b control
+xbias vin 0 en_i en_b ib bias
+xamp vin 0 vref fb ib en_i en_b pg error_amp
+xpass vin 0 pg vout en_i en_b pass_stage
+xdivider top 0 fb t3 t2 t1 t0 t3_b t2_b t1_b t0_b divider
+cw_pg pg 0 30f
+cw_fb fb 0 5f
+cw_ib ib 0 5f
+cw_en_i en_i 0 15f
+cw_en_b en_b 0 15f
+
+* break: DC through the inductor, the stimulus through the capacitor
+lbreak vout top 1T
+cbreak stimulus top 1
+vstimulus stimulus 0 dc 0 ac 1
+
+* output capacitor and load
+cout vout esr_node 1u
+resr esr_node 0 0.1
+iload vout 0 1m
+
+.control
+setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+* keep the operating point, because a script call leaves its own empty circuit behind
+op
+let ag_vout = v(vout)
+set ag_vout = "$&ag_vout"
+ac dec 40 10 100meg
+require_range $ag_vout 1.7 1.9 amp_vout_v
+
+* take the gain from the amplifier's own ports
+let amp_transfer = v(pg)/v(fb)
+measure_pole amp_transfer amp_gain_db amp_pole_hz
+.endc
+.end
