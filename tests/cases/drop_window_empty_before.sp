@@ -1,0 +1,10 @@
+drop, window before the step that ends where it starts
+* expect refused
+va a 0 1.8
+ra a 0 1k
+.control
+setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+tran 0.05u 150u
+measure_drop v(a) 50u 50u 120u 150u 1e3 load_regulation_mv 1.7 1.9
+.endc
+.end
