@@ -23,5 +23,6 @@ setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
 save v(vout)
 tran 0.02u 200u
 measure_undershoot v(vout) 80u 100u 200u undershoot_mv 1.7 1.9
+measure_drop v(vout) 80u 100u 180u 200u 1e3 load_regulation_mv 1.7 1.9
 .endc
 .end

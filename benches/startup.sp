@@ -10,10 +10,11 @@ rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
-* unloaded
+* unloaded, with its own supply sense for the inrush
+vsense_open vin vin_open 0
 rref_open ref_source vref_open 10k
 ren_open en_source en_open 1k
-xopen vin 0 vout_open vref_open en_open trim3 trim2 trim1 trim0 kontra_rail
+xopen vin_open 0 vout_open vref_open en_open trim3 trim2 trim1 trim0 kontra_rail
 cout_open vout_open esr_open 1u
 resr_open esr_open 0 0.1
 
@@ -33,13 +34,16 @@ vshort vout_short 0 0
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
-save v(vout_open) v(vout_load) i(vshort) v(xopen.xbias.rtop) v(xopen.xbias.rbot) v(xload.xbias.rtop) v(xload.xbias.rbot)
+save v(vout_open) v(vout_load) i(vshort) i(vsense_open) v(xopen.xbias.rtop) v(xopen.xbias.rbot) v(xload.xbias.rtop) v(xload.xbias.rbot)
 tran 0.05u 300u
 
 * current limit
 meas tran st_short avg i(vshort) from=250u to=300u
 let st_limit = st_short*1e3
 echo "current_limit_ma = $&st_limit"
+
+* inrush of the unloaded regulator
+measure_peak i(vsense_open) 10u 300u 1e3 inrush_ma
 
 * bias current, read as the voltage across the bias resistor
 let bias_open = v(xopen.xbias.rtop) - v(xopen.xbias.rbot)
