@@ -1,10 +1,11 @@
 # kontra-rail
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIG := signoff/kontra_rail.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all regulator sim check signoff clean
+.PHONY: all regulator sim check signoff layout-png clean
 
 MAIN_BENCHES := function dropout load_step psrr iq startup
 
@@ -25,6 +26,10 @@ check:
 # Run the whole sign-off
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# Render the error amplifier's layout for the documentation
+layout-png:
+	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=build/gds/error_amp.gds -rd png=doc/error_amp_layout.png
 
 clean:
 	rm -rf build

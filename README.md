@@ -67,6 +67,8 @@ Run the project's own tests (the measurement scripts against signals with known 
 
 `make sim BENCH=loop CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off, as CI does with `.ci/run`.
 
+Once the error amplifier is drawn, `make layout-png` renders `build/gds/error_amp.gds` into `doc/error_amp_layout.png` with KLayout, which you need for this target alone.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -76,4 +78,4 @@ Run the project's own tests (the measurement scripts against signals with known 
 | benches/measure/ | ngspice scripts that the testbenches call to turn waveforms into figures |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | Tests of the measurement scripts, with their cases and planted faults |
-| doc/ | The design review table and notes on design failures |
+| doc/ | The design review table, notes on design failures and the script that draws the layout picture |
