@@ -32,7 +32,16 @@ xmls d2 d2 ls gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 xmlt d1 d1 lt gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of MLS on d1
 
 * set A1 against the replica level
-xrl d2 vrep gnd sky130_fd_pr__res_high_po w=0.35 l=590 $ 590 kOhm, A1 36 dB with r_o4 and vrep in the loop
+xrl1 d2 rl1 gnd sky130_fd_pr__res_high_po w=0.35 l=59 $ ten drawn stripes of 59 um, about 590 kOhm for A1 of 36 dB
+xrl2 rl1 rl2 gnd sky130_fd_pr__res_high_po w=0.35 l=59
+xrl3 rl2 rl3 gnd sky130_fd_pr__res_high_po w=0.35 l=59
+xrl4 rl3 rl4 gnd sky130_fd_pr__res_high_po w=0.35 l=59
+xrl5 rl4 rl5 gnd sky130_fd_pr__res_high_po w=0.35 l=59
+xrl6 rl5 rl6 gnd sky130_fd_pr__res_high_po w=0.35 l=59
+xrl7 rl6 rl7 gnd sky130_fd_pr__res_high_po w=0.35 l=59
+xrl8 rl7 rl8 gnd sky130_fd_pr__res_high_po w=0.35 l=59
+xrl9 rl8 rl9 gnd sky130_fd_pr__res_high_po w=0.35 l=59
+xrl10 rl9 vrep gnd sky130_fd_pr__res_high_po w=0.35 l=59
 xmrs vrep vrep rm gnd sky130_fd_pr__nfet_05v0_nvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MLS density at twice its current
 xmrc rm rm gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ MCS density at 1 mA load
 
@@ -40,19 +49,4 @@ xmrc rm rm gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1 ad=2.61 as=2.61 pd=18.58
 xmcs pg ls cs gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ g_m/I_D about 8 at 10 mA, small gate keeps d2 light
 xmd pg pg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pass finger, N = 300
 
-* wire load estimates
-cw1 tail gnd 5f
-cw2 c1 gnd 3f
-cw3 c2 gnd 3f
-cw4 d1 gnd 5f
-cw5 d2 gnd 5f
-cw6 ls gnd 3f
-cw7 lt gnd 2f
-cw8 vrep gnd 3f
-cw9 rm gnd 2f
-cw10 cs gnd 10f
-cw11 cg gnd 3f
-cw12 pb gnd 5f
-cw13 pg gnd 10f
-cw14 ib gnd 10f
 .ends
