@@ -1,11 +1,12 @@
 # kontra-rail
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 KLAYOUT ?= klayout
 CONFIG := signoff/kontra_rail.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all regulator sim check signoff layout-png clean
+.PHONY: all regulator sim check signoff gds layout layout-png clean
 
 MAIN_BENCHES := function dropout load_step psrr iq startup
 
@@ -25,11 +26,20 @@ check:
 	python3 tests/run_edge_caps.py
 
 # Run the whole sign-off
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 
+# Draw the error amplifier
+gds:
+	$(PYTHON_EXE) layout/error_amp.py build/gds/error_amp.gds
+
+# Extract it and add RL's edge capacitance, the netlist that every bench simulates
+layout: gds
+	$(SIGNOFF) extract signoff/error_amp.toml
+	python3 layout/edge_caps.py build/extracted/error_amp.spice build/pex/error_amp.spice
+
 # Render the error amplifier's layout for the documentation
-layout-png:
+layout-png: gds
 	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=build/gds/error_amp.gds -rd png=doc/error_amp_layout.png
 
 clean:
