@@ -13,11 +13,11 @@ MAIN_BENCHES := function dropout load_step psrr iq startup
 # Run the regulator at the typical corner
 all: regulator
 
-regulator:
+regulator: layout
 	for bench in $(MAIN_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # Run any bench at any corner, for example make sim BENCH=loop CORNER=slow
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the project's own tests

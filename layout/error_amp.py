@@ -49,7 +49,7 @@ WELL_GAP = 1500
 
 # RL stripes
 STRIPES = 10
-STRIPE_LENGTH = 59000
+STRIPE_LENGTH = 50000
 STRIPE_WIDTH = 350
 STRIPE_PITCH = 1000
 HEAD = 2400
@@ -393,7 +393,7 @@ def floorplan():
     mln = ["gnd", "ib", "ls", "ib", "gnd", "ib", "ls"]
     mb = ["gnd", "ib", "ib", "ib", "gnd", "ib", "ib", "ib", "gnd"]
     mld = ["lt", "ib", "gnd", "ib", "lt", "ib", "gnd"]
-    mt = ["gnd"] + ["ib", "tail", "ib", "gnd"] * 12
+    mt = ["gnd"] + ["ib", "tail", "ib", "gnd"] * 14
     mlim = ["gnd"] + ["ib", "cs", "ib", "gnd"] * 12
     return [
         Band("pmos", True, ["d2", "pb", "d1", "vrep", "cg", "pg", "en_i"], ["vin"], [
