@@ -28,6 +28,7 @@ check:
 # Run the whole sign-off
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/error_amp.toml
 
 # Draw the error amplifier
 gds:

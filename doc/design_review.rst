@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by working concrete cases through it by hand. Each fault found is kept below with the run that now covers it and what that run showed. A second reading of the plan against the specification added three more cases (SR1 to SR3). Unless a row says otherwise, every result quoted here comes from ``signoff run signoff/kontra_rail.toml`` or ``signoff sim`` on the same configuration, on the schematic with estimated wire loads.
+The plan was reviewed before any circuit existed, by working concrete cases through it by hand. Each fault found is kept below with the run that now covers it and what that run showed. A second reading of the plan against the specification added three more cases (SR1 to SR3). The results quoted in those two tables come from ``signoff run signoff/kontra_rail.toml`` or ``signoff sim`` on the same configuration, on the schematic with estimated wire loads, before the error amplifier was drawn, unless a row says otherwise.
+
+The layout and model plan was reviewed the same way once every row held on the schematic (LR1 to LR5). Its results come from ``signoff run`` on ``signoff/kontra_rail.toml`` and ``signoff/error_amp.toml``, and from ``signoff sim`` on the first, with the error amplifier drawn, extracted and given RL's edge capacitance, and the other blocks as schematic.
 
 Faults in the plan
 ------------------
@@ -94,6 +96,56 @@ From ``signoff sim signoff/kontra_rail.toml loop --corner CORNER``, 10 mOhm ESR.
 
 The d2 pole stays at least 7.2 times above the crossover at every point.
 
+The same table on the drawn amplifier, from ``signoff run signoff/kontra_rail.toml``, follows. The netlist is Magic's extraction with RL's edge capacitance added by ``layout/edge_caps.py``, and RL is 500 kOhm with a 14 uA tail (see ``doc/failures/error_amp-extracted-d2-pole-crossings.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - A1 at 1 mA (dB)
+     - A1 at 10 mA (dB)
+     - d2 pole at 10 mA (MHz)
+     - Crossover at 10 mA (kHz)
+   * - tt, 3.3 V
+     - -40 C
+     - 35.7
+     - 35.6
+     - 2.75
+     - 450
+   * - tt, 3.3 V
+     - 85 C
+     - 35.9
+     - 35.9
+     - 2.60
+     - 338
+   * - ss, 2.1 V
+     - -40 C
+     - 34.3
+     - 32.8
+     - 2.78
+     - 243
+   * - ss, 2.1 V
+     - 85 C
+     - 34.6
+     - 31.7
+     - 2.94
+     - 157
+   * - ff, 3.6 V
+     - -40 C
+     - 36.2
+     - 36.1
+     - 3.07
+     - 494
+   * - ff, 3.6 V
+     - 85 C
+     - 36.2
+     - 36.3
+     - 2.91
+     - 368
+
+The d2 pole stays at least 6.1 times above the crossover at the three locked corners. Over the four crossings the lowest ratio is 5.07, at ff with high passives and -40 C (2.40 MHz against 473 kHz), and 5.60 at ss with 3.6 V and -40 C.
+
 Cases from the second reading
 -----------------------------
 
@@ -121,3 +173,41 @@ Cases from the second reading
      - The part would not enable at VIH
      - A ratioed first stage with a weak 40 um long PMOS pull-up puts the switching point between 0.58 V and 0.95 V over supply, process and temperature, in DC sweeps of the control block alone.
      - ``pins`` drives en and every trim pin to 1.2 V and then 0.4 V, at 2.1 V and 3.6 V and at -40 C and 85 C, on every corner. The four input rows are met, with every output within 1e-8 of its rail.
+
+Cases from the review of the layout and model plan
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 12 24 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - LR1
+     - A circuit fault that patches only ``ip/error_amp.spice`` never reaches the extracted amplifier, because every bench simulates the extraction of the GDS.
+     - Breaks the faults check
+     - ``tests/faults/missing_twin_sink.patch`` leaves MLD out of the schematic and the layout script alike, and its entry runs ``make layout``, which draws the GDS again, extracts it and adds RL's edge capacitance.
+     - The faults check of ``signoff/kontra_rail.toml`` catches it on the extracted amplifier: input_offset reads -15.6 to -9.3 mV, outside its 5 mV band at all 14 points. The current-cap fault is not built, because it waits for the model.
+   * - LR2
+     - The current-cap fault cannot fail model_agreement, since the model and the transistors fall together.
+     - The specification's model fault is missing
+     - A project row on the model's own undershoot, which the fault is aimed at, and undershoot_error_pct printed as an absolute value.
+     - Not built yet. The model, the row and the fault stand in ``signoff/pending``.
+   * - LR3
+     - RL's edge capacitance is in neither netlist, and would lower the d2 pole unseen.
+     - Breaks the internal-pole rule at -40 C
+     - ``layout/edge_caps.py`` adds 55 aF per um of each stripe's two long edges, half at each end, to Magic's netlist, and ``signoff/kontra_rail.toml`` signs off on that netlist through its ``extracted`` key. ``make check`` tests the script on small netlists.
+     - On the first drawn amplifier the edge capacitance took the d2 pole down by about 15 %, and it fell under five times the crossover at two crossing corners. RL was shortened to 500 kOhm with the tail raised to 14 uA, so A1 holds (``doc/failures/error_amp-extracted-d2-pole-crossings.md``). The table above was run again on that netlist.
+   * - LR4
+     - One missing contact in a drain stripe changes no net, so LVS cannot see it.
+     - The specification's layout fault is missing
+     - ``tests/faults/pair_drain_contacts.patch`` leaves out the whole contact column of the first M1 finger's drain in the upper pair row. Its entry in ``signoff/error_amp.toml`` runs ``make gds``, which only draws the GDS again, because ``signoff extract`` refuses a layout that does not match its schematic.
+     - The faults check of ``signoff/error_amp.toml`` catches it in LVS: 15 thick-oxide NMOS in the layout against 14 in the schematic, with parallel fingers counted as one, and an open drain net.
+   * - LR5
+     - Inrush and static load regulation were not reported.
+     - The datasheet would understate both
+     - ``startup`` prints inrush_ma, the peak current from vin after enable with no load, and ``load_step`` prints load_regulation_mv. Both are figures without rows.
+     - The inrush is 126 mA at tt, 43 mA at the slow corner and 132 mA at the fast one, and 189 mA at ss with 3.6 V. On the schematic before the amplifier was drawn, the peak at tt was a spike that stayed above 60 mA for about 0.5 us, read at the bench's 0.05 us step. load_regulation_mv is 8.1 to 13.8 mV and equals undershoot_mv at every corner, so the undershoot row measures the static drop and no dip below it.

@@ -6,7 +6,7 @@ kontra-rail is a 1.8 V, 10 mA low-dropout regulator for a microcontroller core d
  vin ──┬──────────────┬──────────────────────────┬──────────────────────┐
        │              │                          │                      │
  en ──►┌─────────┐en_i┌──────┐ ib ┌───────────────────────┐ pg ┌────────────┐
-trim ─►│ control ├───►│ bias ├───►│ error_amp             ├───►│ pass_stage ├──► vout
+trim ─►│ control ├───►│ bias ├───►│ error_amp (drawn)     ├───►│ pass_stage ├──► vout
  [3:0] └────┬────┘    └──────┘    │ cascoded NMOS pair    │    │ MP MPU MDIS│    1 uF
             │ t, t_b         vref►│ native level shifter  │    └────────────┘    + ESR
             │                  fb►│ driver MCS, replica MD│                      │
@@ -18,27 +18,54 @@ trim ─►│ control ├───►│ bias ├───►│ error_amp     
 
 The error amplifier has two stages. An NMOS pair with cascodes drives a PMOS mirror, and the gain of that stage is set by a res_high_po resistor RL against a replica of the d2 level, so it follows a ratio of two resistors over corner and temperature. A diode-connected native NMOS shifts d2 down into the common-source driver MCS, and a twin native diode on the mirror's diode side keeps the pair balanced. MCS works into MD, one finger of the pass device, so the pass current is 300 times the driver current. There is no Miller capacitor, because the output pole is dominant at every load.
 
+The error amplifier is drawn by `layout/error_amp.py` and simulated in every bench as Magic's extraction with RL's edge capacitance added. The other blocks are simulated as schematics with estimated wire loads.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/kontra_rail.toml` on the schematic (all blocks as transistors with estimated wire loads, nothing drawn or extracted yet), over the three locked corners (tt 3.3 V 27 C, ss 2.1 V -40 C, ff 3.6 V 85 C) and four more crossings (ss at 3.6 V, ff at 2.1 V, and each process corner with the opposite resistor and capacitor corner). Worst is the worst value over all of these.
+Two runs of `signoff run signoff/kontra_rail.toml` give the figures below, over the three locked corners (tt 3.3 V 27 C, ss 2.1 V -40 C, ff 3.6 V 85 C) and four more crossings (ss at 3.6 V, ff at 2.1 V, and each process corner with the opposite resistor and capacitor corner). Worst is the worst value over all seven, with its corner.
 
-| Figure | Limit | Typical | Worst | Unit |
-|---|---|---|---|---|
-| Output at 1 mA, trim code 0 | 1.782 to 1.818 (tt), 1.76 to 1.84 | 1.8004 | 1.7943 | V |
-| Output before trim, 2.1 V in, 1 mA, 40 mismatch draws | 1.76 to 1.84 | 1.789 to 1.802 | 1.7876 | V |
-| Output at 2.1 V in and 10 mA | at least 1.764 | 1.787 | 1.784 | V |
-| Phase margin, 10 uA to 10 mA, 10 mOhm to 0.3 Ohm | at least 50 | 84.4 | 83.2 | deg |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 40 | 9.4 | 13.5 | mV |
-| Supply rejection at 10 kHz, 3.3 V, 10 mA | at least 40 | 49.1 | 48.2 | dB |
-| Supply rejection at 100 kHz (stretch) | at least 30 | 45.0 | 43.7 | dB |
-| Quiescent current, 3.3 V, no load | at most 80 | 27.1 | | uA |
-| Start-up to 2 % after enable (stretch) | at most 100 | 33.6 | 65.9 | us |
-| Bias start-up after enable | at most 20 | 0.77 | 1.54 | us |
-| Line regulation, 2.1 V to 3.6 V at 1 mA | | 3.7 | 4.0 | mV/V |
-| Trim step, codes -8 to +7 | 0.3 to 0.7 | 0.46 to 0.53 | 0.46 to 0.53 | % |
-| Current limit, output shorted | | 59 | 33 to 80 | mA |
+- Schematic: every block as transistors with estimated wire loads, on the last circuit before the amplifier was drawn (RL 590 kOhm, 12 uA tail).
+- Extracted: the drawn error amplifier as extracted, with RL's edge capacitance, and the other blocks as schematic (RL 500 kOhm, 14 uA tail).
 
-The real-number model and its agreement with the transistors, the drawn and extracted error amplifier and the datasheet are not built yet. They stand in `signoff/pending`, which CI prints.
+| Figure | Limit | Schematic typical | Schematic worst | Extracted typical | Extracted worst | Unit |
+|---|---|---|---|---|---|---|
+| Output at 1 mA, trim code 0 | 1.782 to 1.818 (tt), 1.76 to 1.84 | 1.8004 | 1.7943 (ss) | 1.8020 | 1.8045 (ff) | V |
+| Output before trim, 2.1 V in, 1 mA, 40 mismatch draws | 1.76 to 1.84 | 1.789 to 1.802 | 1.7876 (ss) | 1.790 to 1.802 | 1.7885 (ss) | V |
+| Output at 2.1 V in and 10 mA | at least 1.764 | 1.787 | 1.784 (ss, low passives, 85 C) | 1.788 | 1.785 (ss, low passives, 85 C) | V |
+| Phase margin, 10 uA to 10 mA, 10 mOhm to 0.3 Ohm | at least 50 | 84.4 | 83.2 (ff, -40 C, 10 mA) | 81.4 | 80.3 (ff, -40 C, 10 mA) | deg |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 40 | 9.3 | 13.5 (ff, 2.1 V) | 9.7 | 13.8 (ff, 2.1 V) | mV |
+| Supply rejection at 10 kHz, 3.3 V, 10 mA | at least 40 | 49.1 | 48.2 (ff, high passives) | 48.7 | 47.8 (ff, high passives) | dB |
+| Supply rejection at 100 kHz (stretch) | at least 30 | 45.0 | 43.7 (ff, high passives) | 44.9 | 43.7 (ff, high passives) | dB |
+| Quiescent current, 3.3 V, no load | at most 80 | 27.1 | | 29.5 | | uA |
+| Start-up to 2 % after enable (stretch) | at most 100 | 33.6 | 65.9 (ss) | 31.8 | 59.2 (ss) | us |
+| Bias start-up after enable | at most 20 | 0.77 | 1.54 (ss, low passives) | 0.78 | 1.52 (ss, low passives) | us |
+| Systematic input offset at 1 mA, 2.1 V and 3.6 V in | -5 to 5 | -2.9 to 0.8 | -3.8 (ss, 2.1 V) | -2.1 to 1.9 | 3.0 (ff, 3.6 V) | mV |
+| Trim step, codes -8 to +7 | 0.3 to 0.7 | 0.46 to 0.53 | 0.46 to 0.53 | 0.46 to 0.53 | 0.46 to 0.53 | % |
+| Line regulation, 2.1 V to 3.6 V at 1 mA | | 3.7 | 4.0 | 4.0 | 4.3 (ff) | mV/V |
+| Load regulation, 0.1 to 10 mA | | | | 9.7 | 13.8 (ff, 2.1 V) | mV |
+| Current limit, output shorted | | 59 | 33 to 80 | 63 | 37 (ss) to 79 (ff) | mA |
+| Peak input current after enable, no load | | | | 126 | 189 (ss, 3.6 V) | mA |
+
+Two figures moved by more than a tenth of their margin, both because the drawn bias copies are fingers where the schematic has single devices. Start-up at the slow corner is 6.7 us faster, because the current limit there rose from 33 mA to 37 mA. A `signoff sim --schematic` run of the startup bench at the slow corner, with only MB, MT, MLN, MLD and MNP split into the drawn 1.5 um fingers, moved the limit from 33.5 mA to 37.5 mA and the start-up from 65.9 us to 58.9 us. The input offset at ff, 3.6 V rose by 1.0 mV, and the same kind of run of the balance bench, with only MPR split into its six drawn 2 um fingers, moved it by 0.9 mV. The quiescent current rose by 2.4 uA with the larger tail. Load regulation equals the undershoot at every corner, so the undershoot figure is the static drop after the step and the output never dips below it.
+
+The amplifier alone is judged by `signoff run signoff/error_amp.toml` (DRC, LVS, extraction and one row). Its gain from fb to pg at 10 Hz, with the pass stage on pg and 1 mA of load, must lie between 33.0 and 35.8 dB. The extracted amplifier gives 34.45 dB at tt, 33.43 dB at the slow corner and 34.43 dB at the fast one.
+
+The real-number model and its agreement with the transistors, the current-cap fault and the datasheet are not built yet. They stand in `signoff/pending`, which CI prints, with the plan's figures that the drawn amplifier no longer follows.
+
+## Layout of the error amplifier
+
+![Error amplifier layout](doc/error_amp_layout.png)
+
+The amplifier is 134.8 um by 133.5 um (18,000 um2). Each group of devices sits in a band with its own tap ring and its met1 tracks, and vertical met2 spines on the right join the bands, with RL's ten stripes beside them. The n-well with the PMOS mirror, bias and replica MD runs along the top. The cascodes, the native shifters with MCS, and the NMOS bias row lie under it, then the input pair on two rows and MLIM at the bottom.
+
+| Group | As drawn |
+|---|---|
+| M1, M2 | Eight 10 um fingers each on two rows, ABBAABBA over BAABBAAB, each finger on its own diffusion with source left and drain right, a dummy at each row end |
+| M3, M4 | Four 10 um fingers, M3 M4 M4 M3 with a shared source, dummies at both ends |
+| MC1, MC2; MLT, MLS | Side by side in the same orientation |
+| MB and its copies | One row of 1.5 um fingers on the ib line (MT, MNP, MLD, MB, MLN), dummies at both ends |
+| MLIM | 24 fingers of 20 um |
+| RL | Ten res_high_po stripes of 0.35 um by 50 um, joined at alternate ends |
 
 ## Pins
 
@@ -55,7 +82,7 @@ The top cell is `kontra_rail vin gnd vout vref en trim3 trim2 trim1 trim0` in `i
 
 ## Use
 
-You need ngspice, Python 3, GNU make, the SKY130 PDK at `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command that judges every bench against the specification's limits. `signoff` is not built here. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is on the pending list.
+You need ngspice, Python 3 with the klayout module (`$PYTHON_EXE` names the interpreter, python3 by default), GNU make, the SKY130 PDK at `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command that judges every bench against the specification's limits. `signoff` is not built here. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is on the pending list.
 
 Run the regulator at the typical corner and print its main figures:
 
@@ -65,9 +92,9 @@ Run the project's own tests (the measurement scripts against signals with known 
 
     make check
 
-`make sim BENCH=loop CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off, as CI does with `.ci/run`.
+`make sim BENCH=loop CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off on both configurations, as CI does with `.ci/run`.
 
-Once the error amplifier is drawn, `make layout-png` renders `build/gds/error_amp.gds` into `doc/error_amp_layout.png` with KLayout, which you need for this target alone.
+`make layout` draws the error amplifier into `build/gds/error_amp.gds` with KLayout's Python module, extracts it with `signoff extract` and adds RL's edge capacitance, giving `build/pex/error_amp.spice`, the netlist that every bench simulates. `make`, `make sim` and `make signoff` run it first. `make layout-png` renders the GDS into `doc/error_amp_layout.png` with KLayout.
 
 ## Layout of the project
 
