@@ -114,11 +114,6 @@ class Band:
         devices = sum(group.extent() + 2 * ISLAND_GAP for group in self.groups)
         return 2 * (RING_WIDTH + RING_MARGIN) + devices
 
-    def height(self):
-        above = TRACK_OFFSET + TRACK_PITCH * max(len(self.top) - 1, 0) + RING_MARGIN
-        below = TRACK_OFFSET + TRACK_PITCH * max(len(self.bottom) - 1, 0) + RING_MARGIN
-        return below + self.height_devices + above + 2 * RING_WIDTH
-
 
 def contact_rows(y0, y1):
     """Centres of a column of contacts inside y0..y1."""
@@ -166,7 +161,7 @@ class Amplifier:
         for group in band.groups:
             group_left = x
             for island in group.islands:
-                x = self.draw_island(band, group, island, x, diff_bottom, connect, side_of)
+                x = self.draw_island(group, island, x, diff_bottom, connect, side_of)
                 x += ISLAND_GAP
 
             # Mark natives alone, so the thick-oxide NMOS beside them keep their threshold
@@ -180,15 +175,21 @@ class Amplifier:
             self.tracks.setdefault(net, []).append((min(xs) - 200, max(xs) + 200, y))
         ring_top = max(list(top_track.values()) + [diff_bottom + band.height_devices]) + RING_MARGIN
         ring_right = devices_right + RING_MARGIN
-        self.draw_ring(band, x_left, y_bottom, ring_right, ring_top)
+        self.draw_ring(x_left, y_bottom, ring_right, ring_top, band.well)
         self.right = max(self.right, ring_right + RING_WIDTH)
+
+        # Tie the ring to its rail at the bottom right corner
+        corner_x = ring_right + RING_WIDTH // 2
+        corner_y = y_bottom + RING_WIDTH // 2
+        c.square(MCON, corner_x, corner_y, 85)
+        self.tracks.setdefault("vin" if band.well else "gnd", []).append((corner_x - 200, corner_x + 200, corner_y))
 
         # Cover the band with its implants
         inner = (x_left + RING_WIDTH + 200, ring_inner_bottom + 200, ring_right - 200, ring_top - 200)
         c.box(PSDM if band.well else NSDM, *inner)
         return ring_top + RING_WIDTH
 
-    def draw_island(self, band, group, island, x, diff_bottom, connect, side_of):
+    def draw_island(self, group, island, x, diff_bottom, connect, side_of):
         c = self.canvas
         width = group.island_width(island)
         diff_top = diff_bottom + group.width
@@ -231,13 +232,11 @@ class Amplifier:
             c.box(NPC, x, head - 185, x + width, head + 185)
         return x + width
 
-    def draw_ring(self, band, x0, y0, x1, y1):
+    def draw_ring(self, x0, y0, x1, y1, well):
         """Tap ring whose outer edge is x0, y0 and inner top-right corner x1, y1."""
         c = self.canvas
-        net = "vin" if band.well else "gnd"
-        implant = NSDM if band.well else PSDM
+        implant = NSDM if well else PSDM
         w = RING_WIDTH
-        outer = (x0, y0, x1 + w, y1 + w)
         sides = [(x0, y0, x1 + w, y0 + w), (x0, y1, x1 + w, y1 + w),
                  (x0, y0, x0 + w, y1 + w), (x1, y0, x1 + w, y1 + w)]
         for side in sides:
@@ -245,8 +244,7 @@ class Amplifier:
             c.box(implant, side[0] - 125, side[1] - 125, side[2] + 125, side[3] + 125)
             middle_x = (side[0] + side[2]) // 2
             middle_y = (side[1] + side[3]) // 2
-            horizontal = side[2] - side[0] > side[3] - side[1]
-            if horizontal:
+            if side[2] - side[0] > side[3] - side[1]:
                 c.box(LI, side[0] + 85, middle_y - 85, side[2] - 85, middle_y + 85)
                 for xc in range(side[0] + 1000, side[2] - 900, 680):
                     c.square(LICON, xc, middle_y, 85)
@@ -254,15 +252,8 @@ class Amplifier:
                 c.box(LI, middle_x - 85, side[1] + 85, middle_x + 85, side[3] - 85)
                 for yc in range(side[1] + 1000, side[3] - 900, 680):
                     c.square(LICON, middle_x, yc, 85)
-        if band.well:
-            c.box(NWELL, outer[0] - WELL_ENCLOSURE, outer[1] - WELL_ENCLOSURE,
-                  outer[2] + WELL_ENCLOSURE, outer[3] + WELL_ENCLOSURE)
-
-        # Tie the ring to its rail at the bottom right corner
-        corner_x = x1 + w // 2
-        corner_y = y0 + w // 2
-        c.square(MCON, corner_x, corner_y, 85)
-        self.tracks.setdefault(net, []).append((corner_x - 200, corner_x + 200, corner_y))
+        if well:
+            c.box(NWELL, x0 - WELL_ENCLOSURE, y0 - WELL_ENCLOSURE, x1 + w + WELL_ENCLOSURE, y1 + w + WELL_ENCLOSURE)
 
     # Draw RL as stripes joined at alternate ends
     def draw_resistor(self, x_left, y_top):
@@ -298,34 +289,12 @@ class Amplifier:
             self.lift(xc, yc)
             self.links.append((net, xc + 250, yc))
 
-        # Ring to ground
-        band = Band("resistor", False, [], [], [Group("rl", "n", 0, 0, [])])
+        # Ring to ground, tied at the bottom left corner
         x1 = right + RING_MARGIN + 200
         y0 = mark_bottom - HEAD - 200 - RING_MARGIN - 200 - ring
-        self.draw_ring_left(band, x_left, y0, x1, y_top - ring)
-        return x1 + ring
-
-    def draw_ring_left(self, band, x0, y0, x1, y1):
-        """Tap ring tied to ground at its bottom left corner."""
-        c = self.canvas
-        w = RING_WIDTH
-        sides = [(x0, y0, x1 + w, y0 + w), (x0, y1, x1 + w, y1 + w),
-                 (x0, y0, x0 + w, y1 + w), (x1, y0, x1 + w, y1 + w)]
-        for side in sides:
-            c.box(TAP, *side)
-            c.box(PSDM, side[0] - 125, side[1] - 125, side[2] + 125, side[3] + 125)
-            middle_x = (side[0] + side[2]) // 2
-            middle_y = (side[1] + side[3]) // 2
-            if side[2] - side[0] > side[3] - side[1]:
-                c.box(LI, side[0] + 85, middle_y - 85, side[2] - 85, middle_y + 85)
-                for xc in range(side[0] + 1000, side[2] - 900, 680):
-                    c.square(LICON, xc, middle_y, 85)
-            else:
-                c.box(LI, middle_x - 85, side[1] + 85, middle_x + 85, side[3] - 85)
-                for yc in range(side[1] + 1000, side[3] - 900, 680):
-                    c.square(LICON, middle_x, yc, 85)
-        corner_x = x0 + w // 2
-        corner_y = y0 + w // 2
+        self.draw_ring(x_left, y0, x1, y_top - ring, False)
+        corner_x = x_left + ring // 2
+        corner_y = y0 + ring // 2
         self.lift(corner_x, corner_y)
         self.links.append(("gnd", corner_x + 250, corner_y))
 
