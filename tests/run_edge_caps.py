@@ -4,13 +4,13 @@
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
+
+from run_measures import run_cases
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "edge_caps.py"
 CASES = ROOT / "tests" / "cases"
-KNOWN_MISSES = ROOT / "tests" / "known_misses.txt"
 EXPECT = re.compile(r"^\*\s*expect\s+(.*)$")
 INPUT = re.compile(r"^\*\s*input\s+(\S+)\s*$")
 SUMMARY = re.compile(r"([\d.]+) stripes, ([-+\d.eE]+) fF added")
@@ -121,31 +121,7 @@ def judge(case, folder):
 
 
 def main():
-    misses = set()
-    if KNOWN_MISSES.exists():
-        misses = {line.split()[0] for line in KNOWN_MISSES.read_text().splitlines() if line.strip() and not line.startswith("#")}
-    cases = sorted(CASES.glob("edge_caps_*.spice"))
-    if not cases:
-        print("no edge capacitance cases found")
-        return 1
-    passed = failed = listed = 0
-    with tempfile.TemporaryDirectory() as temporary:
-        for case in cases:
-            folder = Path(temporary) / case.stem
-            folder.mkdir()
-            faults = judge(case, folder)
-            if not faults:
-                passed += 1
-                print(f"pass  {case.stem}")
-            elif case.stem in misses:
-                listed += 1
-                print(f"miss  {case.stem} (listed): {'; '.join(faults)}")
-            else:
-                failed += 1
-                print(f"FAIL  {case.stem}: {'; '.join(faults)}")
-    print(f"{listed} listed misses")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_cases(sorted(CASES.glob("edge_caps_*.spice")), judge, "edge capacitance")
 
 
 if __name__ == "__main__":

@@ -73,13 +73,13 @@ def judge(case, folder):
     return faults
 
 
-def main():
+def run_cases(cases, judge, what):
+    """Judge every case in its own folder, print one line a case, and return the exit code."""
     misses = set()
     if KNOWN_MISSES.exists():
         misses = {line.split()[0] for line in KNOWN_MISSES.read_text().splitlines() if line.strip() and not line.startswith("#")}
-    cases = sorted(CASES.glob("*.sp"))
     if not cases:
-        print("no test cases found")
+        print(f"no {what} cases found")
         return 1
     passed = failed = listed = 0
     with tempfile.TemporaryDirectory() as temporary:
@@ -99,6 +99,10 @@ def main():
     print(f"{listed} listed misses")
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0
+
+
+def main():
+    return run_cases(sorted(CASES.glob("*.sp")), judge, "measurement")
 
 
 if __name__ == "__main__":
