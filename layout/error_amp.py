@@ -407,7 +407,7 @@ def main():
     canvas = Canvas(layout, cell)
     amplifier = Amplifier(canvas)
 
-    # Stack the bands from the driver up to the n-well, flush against the spines
+    # Stack the bands from MLIM up to the n-well, flush against the spines
     bands = floorplan()
     widest = max(band.width() for band in bands)
     tops = {}
