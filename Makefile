@@ -6,7 +6,7 @@ CONFIG := signoff/kontra_rail.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all regulator sim check signoff gds layout layout-png clean
+.PHONY: all regulator sim check model signoff gds layout layout-png clean
 
 MAIN_BENCHES := function dropout load_step psrr iq startup
 
@@ -24,6 +24,11 @@ sim: layout
 check:
 	python3 tests/run_measures.py
 	python3 tests/run_edge_caps.py
+	python3 tests/run_model.py
+
+# Characterise the model at one corner and hold it to the transistors
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # Run the whole sign-off
 signoff: layout
