@@ -95,7 +95,9 @@ def measurement_cases(folder):
         expected = expectations(path)
 
         def compute(path=path):
-            values = coded_values(strip_comments(path, folder).read_text(), "output", "vout")
+            read = [line.split()[2:] for line in path.read_text().splitlines() if line.startswith("# read ")]
+            word, name = read[0] if read else ("output", "vout")
+            values = coded_values(strip_comments(path, folder).read_text(), word, name)
             return values[int(expected[0].split("_")[1])] if expected != ["refused"] else values[0]
         yield path.stem, judge(path.stem, expected, compute)
 
