@@ -1,0 +1,12 @@
+nearest, sixteen codes of 9 mV with 1.8 V 2.2 mV below code -2
+* expect trimmed_error_mv 2.2 0.01
+* expect trim_code -2 0.01
+r1 a 0 1k
+va a 0 1
+.control
+setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+op
+let codes = 1.7482 + 0.009*vector(16)
+measure_nearest codes 16 1.8 -8 1e3 trimmed_error_mv trim_code 1.6 2.0
+.endc
+.end
