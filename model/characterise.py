@@ -136,10 +136,10 @@ def characterise(corner):
     by_headroom = list(reversed(by_output))
     cap = [row[-1] for row in by_headroom]
 
-    # first-stage pole at both ends of the load step
+    # first-stage pole at 1 mA, a load that even a faulted cap carries
     _, _, figures = simulate(corner, "first_stage_ac")
-    poles = [figure(figures, "first_stage_ac", name) for name in ("d2_pole_light_hz", "d2_pole_heavy_hz")]
-    tau_d2 = 1 / (2 * math.pi * sum(poles) / 2)
+    pole = figure(figures, "first_stage_ac", "d2_pole_hz")
+    tau_d2 = 1 / (2 * math.pi * pole)
 
     # divider at the 16 codes, and the discharge path
     _, output, _ = simulate(corner, "divider_codes")
@@ -159,7 +159,7 @@ def characterise(corner):
     lines += [f"drive {value:.9e}" for row in by_headroom for value in row]
     lines += [f"current_cap {value:.9e}" for value in cap]
     lines.append("end 0")
-    summary = {"model_a1": a1, "model_d2_pole_hz": sum(poles) / 2, "model_v_rep_v": v_rep,
+    summary = {"model_a1": a1, "model_d2_pole_hz": pole, "model_v_rep_v": v_rep,
                "model_current_cap_ma": cap[round((corner["vdd"] - 1.8) / OUTPUT_STEP)] * 1e3}
     return "\n".join(lines) + "\n", summary
 

@@ -30,25 +30,16 @@ lbreak vout top 1T
 cbreak stimulus top 1
 vstimulus stimulus 0 dc 0 ac 1
 
-* output capacitor and the load at both ends of the load step
+* output capacitor and 1 mA load
 cout vout esr_node 1u
 resr esr_node 0 0.3
-iload vout 0 0.1m
+iload vout 0 1m
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
-* keep both operating points' plots, because a script call leaves its own empty circuit behind
 op
 ac dec 40 10 100meg
 let first_stage = v(xamp.d2)/v(fb)
-alter iload dc = 10m
-op
-ac dec 40 10 100meg
-let first_stage = v(xamp.d2)/v(fb)
-
-setplot ac1
-measure_pole first_stage a1_light_db d2_pole_light_hz
-setplot ac2
-measure_pole first_stage a1_heavy_db d2_pole_heavy_hz
+measure_pole first_stage a1_db d2_pole_hz
 .endc
 .end
