@@ -47,7 +47,10 @@ module kontra_rail #(
   // read one named figure, passing over comment lines and stopping on anything else
   function automatic real read_figure(input int fd, input string expected);
     reg [8*32:1] name;
+    // the rest of a comment line is read only to pass over it
+    /* verilator lint_off UNUSEDSIGNAL */
     reg [8*256:1] rest;
+    /* verilator lint_on UNUSEDSIGNAL */
     real value;
     int count;
     count = $fscanf(fd, "%s", name);

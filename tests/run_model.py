@@ -117,7 +117,7 @@ def build(simulator, folder):
         command = ["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in SOURCES]
         run = ["vvp", "-n", str(binary)]
     else:
-        command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", "kontra_rail_tb",
+        command = ["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "kontra_rail_tb",
                    "--Mdir", str(folder / "verilator"), "-o", "kontra_rail_tb"] + [str(source) for source in SOURCES]
         run = [str(folder / "verilator" / "kontra_rail_tb")]
     result = subprocess.run(command, capture_output=True, text=True, timeout=1200)
