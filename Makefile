@@ -6,7 +6,7 @@ CONFIG := signoff/kontra_rail.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all regulator sim check signoff gds layout layout-png clean
+.PHONY: all regulator sim check signoff gds layout layout-png datasheet clean
 
 MAIN_BENCHES := function dropout load_step psrr iq startup
 
@@ -24,6 +24,7 @@ sim: layout
 check:
 	python3 tests/run_measures.py
 	python3 tests/run_edge_caps.py
+	python3 tests/run_datasheet.py
 
 # Run the whole sign-off
 signoff: layout
@@ -42,6 +43,11 @@ layout: gds
 # Render the error amplifier's layout for the documentation
 layout-png: gds
 	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=build/gds/error_amp.gds -rd png=doc/error_amp_layout.png
+
+# Run the datasheet's benches and draw its curves into doc/
+datasheet: layout
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
+	SIGNOFF=$(SIGNOFF) python3 doc/datasheet_plots.py
 
 clean:
 	rm -rf build

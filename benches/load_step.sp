@@ -22,6 +22,13 @@ iload vout 0 pwl(0 0.1m 100u 0.1m 101u 10m)
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
 save v(vout)
 tran 0.02u 200u
+
+* write the output for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata load_step_waves.txt v(vout)
+
+* measure the step
 measure_undershoot v(vout) 80u 100u 200u undershoot_mv 1.7 1.9
 measure_drop v(vout) 80u 100u 180u 200u 1e3 load_regulation_mv 1.7 1.9
 .endc

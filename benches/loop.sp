@@ -42,6 +42,12 @@ let lp_vout = v(vout)
 set lp_vout = "$&lp_vout"
 ac dec 40 10m 100meg
 let loop_gain = -v(vout)/v(top)
+
+* write the loop gain for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata loop_waves.txt loop_gain
+
 require_range $lp_vout 1.7 1.9 loop_vout_v
 measure_loop loop_gain pm_deg ugf_hz
 

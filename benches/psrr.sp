@@ -25,6 +25,12 @@ op
 let ps_vout = v(vout)
 set ps_vout = "$&ps_vout"
 ac dec 20 100 10meg
+
+* write the output and the supply for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata psrr_waves.txt v(vout) v(vin)
+
 require_range $ps_vout 1.7 1.9 psrr_vout_v
 measure_rejection v(vout) v(vin) 10k psrr_10k_db
 measure_rejection v(vout) v(vin) 100k psrr_100k_db

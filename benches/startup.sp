@@ -37,6 +37,11 @@ setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
 save v(vout_open) v(vout_load) i(vshort) i(vsense_open) v(xopen.xbias.rtop) v(xopen.xbias.rbot) v(xload.xbias.rtop) v(xload.xbias.rbot)
 tran 0.05u 300u
 
+* write the unloaded output and its input current for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata startup_waves.txt v(vout_open) i(vsense_open)
+
 * current limit
 meas tran st_short avg i(vshort) from=250u to=300u
 let st_limit = st_short*1e3

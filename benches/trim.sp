@@ -47,6 +47,19 @@ while tr_index < 16
 end
 print tr_values
 
+* write the code outputs for the datasheet
+* wrdata reads past the end of a vector shorter than its plot's scale, so the codes go out
+* from a plot of their own with the code as its scale.
+set tr_plot = $curplot
+setplot new
+let code = vector(16) - 8
+let vout = {$tr_plot}.tr_values
+setscale code
+set wr_vecnames
+set wr_singlescale
+wrdata trim_codes.txt vout
+setplot $tr_plot
+
 * steps in % of the code 0 output, and the ends of the range
 measure_steps tr_values 8 trim_step_min_pct trim_step_max_pct
 let tr_bottom = (tr_values[0]/tr_values[8] - 1)*100
