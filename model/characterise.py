@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from measure import MeasureError, coded_values, error_pct, largest_difference_mv, read_waveform, undershoot_mv  # noqa: E402
+from measure import MeasureError, coded_values, error_pct, largest_difference_uv, read_waveform, undershoot_mv  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 SOURCES = [ROOT / "model" / "kontra_rail.sv", ROOT / "model" / "kontra_rail_tb.sv"]
@@ -143,7 +143,7 @@ def characterise(corner):
 
     # divider at the 16 codes, and the discharge path
     _, output, _ = simulate(corner, "divider_codes")
-    ratios = coded_values(output, "divider", "ratio")
+    ratios = [2 / 3 + ppm * 1e-6 for ppm in coded_values(output, "divider", "ratio_ppm")]
     resistances = coded_values(output, "divider", "resistance")
     _, _, figures = simulate(corner, "discharge")
     r_dis = figure(figures, "discharge", "discharge_resistance")
@@ -189,7 +189,7 @@ def main():
         times, values = read_waveform(folder / "load_step.txt")
         transistors = undershoot_mv(times, values, 80e-6, 100e-6, 200e-6, 1.7, 1.9)
         _, output, _ = simulate(corner, "trim_codes")
-        transistor_codes = coded_values(output, "output", "vout")
+        transistor_codes = [1.8 + offset * 1e-6 for offset in coded_values(output, "output", "offset_uv")]
 
         # the model in Icarus
         binary = corner["folder"] / "kontra_rail.vvp"
@@ -210,11 +210,11 @@ def main():
     for name, value in summary.items():
         print(f"{name} = {value:.6g}")
     for index, (a, b) in enumerate(zip(model_codes, transistor_codes)):
-        print(f"model: code {index - 8:+d} model {a:.5f} V transistors {b:.5f} V")
+        print(f"model: code {index - 8:+d} model {a:.7f} V transistors {b:.6f} V")
     print(f"model_undershoot_mv = {model:.6g}")
     print(f"undershoot_mv = {transistors:.6g}")
     print(f"undershoot_error_pct = {error_pct(model, transistors):.6g}")
-    print(f"trim_difference_mv = {largest_difference_mv(model_codes, transistor_codes):.6g}")
+    print(f"trim_difference_uv = {largest_difference_uv(model_codes, transistor_codes):.6g}")
     return 0
 
 

@@ -91,13 +91,13 @@ def error_pct(model, reference):
     return abs(model - reference) / reference * 100
 
 
-def largest_difference_mv(model, reference, count=16):
-    """Largest absolute difference between two lists of outputs in V, in mV."""
+def largest_difference_uv(model, reference, count=16):
+    """Largest absolute difference between two lists of outputs in V, in uV."""
     if len(model) != count or len(reference) != count:
         raise MeasureError(f"expected {count} outputs from each, read {len(model)} and {len(reference)}")
     if not all(math.isfinite(value) for value in list(model) + list(reference)):
         raise MeasureError("an output to compare is not finite")
-    return max(abs(a - b) for a, b in zip(model, reference)) * 1e3
+    return max(abs(a - b) for a, b in zip(model, reference)) * 1e6
 
 
 def coded_values(text, word, name, count=16):

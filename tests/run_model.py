@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tests"))
-from measure import MeasureError, average, coded_values, error_pct, largest_difference_mv, read_waveform, undershoot_mv  # noqa: E402
+from measure import MeasureError, average, coded_values, error_pct, largest_difference_uv, read_waveform, undershoot_mv  # noqa: E402
 from run_measures import KNOWN_MISSES  # noqa: E402
 
 SOURCES = [ROOT / "model" / "kontra_rail.sv", ROOT / "model" / "kontra_rail_tb.sv"]
@@ -88,7 +88,7 @@ def measurement_cases(folder):
 
         def compute(path=path):
             rows = [line.split() for line in strip_comments(path, folder).read_text().splitlines()]
-            return largest_difference_mv([float(row[0]) for row in rows], [float(row[1]) for row in rows])
+            return largest_difference_uv([float(row[0]) for row in rows], [float(row[1]) for row in rows])
         yield path.stem, judge(path.stem, expected, compute)
 
     for path in sorted(CASES.glob("model_codes_*.txt")):
@@ -96,7 +96,7 @@ def measurement_cases(folder):
 
         def compute(path=path):
             read = [line.split()[2:] for line in path.read_text().splitlines() if line.startswith("# read ")]
-            word, name = read[0] if read else ("output", "vout")
+            word, name = read[0] if read else ("output", "offset_uv")
             values = coded_values(strip_comments(path, folder).read_text(), word, name)
             return values[int(expected[0].split("_")[1])] if expected != ["refused"] else values[0]
         yield path.stem, judge(path.stem, expected, compute)

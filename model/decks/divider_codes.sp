@@ -43,9 +43,10 @@ while code_index < 16
   alter vt0_b dc = $&level0_b
   op
 
-  let ratio = v(fb)/1.8
+  * print the ratio's offset from 2/3 in ppm, because echo gives six digits
+  let ratio = (v(fb)/1.8 - 2/3)*1e6
   let resistance = -1.8/i(vout)
-  echo "divider code index $&code_index ratio $&ratio"
+  echo "divider code index $&code_index ratio_ppm $&ratio"
   echo "divider code index $&code_index resistance $&resistance"
   let code_index = code_index + 1
 end

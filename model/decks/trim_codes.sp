@@ -42,8 +42,9 @@ while code_index < 16
   alter vtrim0 dc = $&level0
   op
 
-  let output = v(vout)
-  echo "output code index $&code_index vout $&output"
+  * print the offset from 1.8 V in uV, because echo gives six digits
+  let offset = (v(vout) - 1.8)*1e6
+  echo "output code index $&code_index offset_uv $&offset"
   let code_index = code_index + 1
 end
 .endc
