@@ -167,7 +167,7 @@ Cases from the second reading
      - No bench set a trim code, so a reversed or scrambled trim tree passed every row.
      - A required pin function unchecked
      - No circuit change was needed.
-     - ``trim`` steps all 16 codes from -8 to +7 at every corner. Rows trim_step_min (at least 0.3 %, so the output must rise with every code) and trim_step_max (at most 0.7 %) are met: every step is 0.46 to 0.53 %, and the range runs from -3.8 % to +3.6 %. The model is not built yet, so its trim is not compared.
+     - ``trim`` steps all 16 codes from -8 to +7 at every corner. Rows trim_step_min (at least 0.3 %, so the output must rise with every code) and trim_step_max (at most 0.7 %) are met: every step is 0.46 to 0.53 %, and the range runs from -3.8 % to +3.6 %. The ``model`` bench compares the model's output at the 16 codes with the transistors' at every corner: the two differ by 4.8 uV to 43.8 uV, against the project's 900 uV row model_trim.
    * - SR3
      - An equal-strength input inverter switches near 1.65 V at 3.6 V, ss, -40 C, so an en of 1.2 V would read low.
      - The part would not enable at VIH
@@ -190,12 +190,12 @@ Cases from the review of the layout and model plan
      - A circuit fault that patches only ``ip/error_amp.spice`` never reaches the extracted amplifier, because every bench simulates the extraction of the GDS.
      - Breaks the faults check
      - ``tests/faults/missing_twin_sink.patch`` leaves MLD out of the schematic and the layout script alike, and its entry runs ``make layout``, which draws the GDS again, extracts it and adds RL's edge capacitance.
-     - The faults check of ``signoff/kontra_rail.toml`` catches it on the extracted amplifier: input_offset reads -15.6 to -9.3 mV, outside its 5 mV band at all 14 points. The current-cap fault is not built, because it waits for the model.
+     - The faults check of ``signoff/kontra_rail.toml`` catches it on the extracted amplifier: input_offset reads -15.6 to -9.3 mV, outside its 5 mV band at all 14 points. ``tests/faults/current_cap_cut.patch`` cuts MLIM tenfold in both files the same way and is caught by model_undershoot at 423 mV.
    * - LR2
      - The current-cap fault cannot fail model_agreement, since the model and the transistors fall together.
      - The specification's model fault is missing
      - A project row on the model's own undershoot, which the fault is aimed at, and undershoot_error_pct printed as an absolute value.
-     - Not built yet. The model, the row and the fault stand in ``signoff/pending``.
+     - The ``model`` bench prints undershoot_error_pct as an absolute value, and model_undershoot holds the model's own undershoot to 40 mV at tt. In ``signoff sim`` of the bench at tt on a copy with MLIM cut tenfold, the model's cap fell to 5.5 mA at 1.8 V out, the model's undershoot read 423 mV against the transistors' 423 mV, and model_agreement still passed at 0.06 %, as the case predicted. The faults check of ``signoff run`` catches the fault on model_undershoot at 422.9 mV. The bench first voided itself under the fault, because it took the d2 pole at 10 mA, which the faulted loop cannot carry (``doc/failures/model-pole-at-full-load.md``).
    * - LR3
      - RL's edge capacitance is in neither netlist, and would lower the d2 pole unseen.
      - Breaks the internal-pole rule at -40 C
@@ -209,5 +209,5 @@ Cases from the review of the layout and model plan
    * - LR5
      - Inrush and static load regulation were not reported.
      - The datasheet would understate both
-     - ``startup`` prints inrush_ma, the peak current from vin after enable with no load, and ``load_step`` prints load_regulation_mv. Both are figures without rows.
+     - ``startup`` prints inrush_ma, the peak current from vin after enable with no load, and ``load_step`` prints load_regulation_mv. Both are figures without rows, and the datasheet states both in its electrical characteristics and application notes.
      - The inrush is 126 mA at tt, 43 mA at the slow corner and 132 mA at the fast one, and 189 mA at ss with 3.6 V. On the schematic before the amplifier was drawn, the peak at tt was a spike that stayed above 60 mA for about 0.5 us, read at the bench's 0.05 us step. load_regulation_mv is 8.1 to 13.8 mV and equals undershoot_mv at every corner, so the undershoot row measures the static drop and no dip below it.

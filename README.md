@@ -20,6 +20,10 @@ The error amplifier has two stages. An NMOS pair with cascodes drives a PMOS mir
 
 The error amplifier is drawn by `layout/error_amp.py` and simulated in every bench as Magic's extraction with RL's edge capacitance added. The other blocks are simulated as schematics with estimated wire loads.
 
+`model/kontra_rail.sv` is a real-number SystemVerilog model of the top cell, for Icarus Verilog and Verilator. Its parameters come from block runs of the transistors at each corner, made by the `model` bench. The datasheet, `doc/datasheet.md`, describes its equations and use beside the regulator's figures and curves.
+
+kontra-rail has no clocked or synthesised logic. en and trim drive transistor buffers in the control block, which every bench simulates, so no logic bench, OpenROAD flow or logic fault applies.
+
 ## Results
 
 Two runs of `signoff run signoff/kontra_rail.toml` give the figures below, over the three locked corners (tt 3.3 V 27 C, ss 2.1 V -40 C, ff 3.6 V 85 C) and four more crossings (ss at 3.6 V, ff at 2.1 V, and each process corner with the opposite resistor and capacitor corner). Worst is the worst value over all seven, with its corner.
@@ -45,12 +49,20 @@ Two runs of `signoff run signoff/kontra_rail.toml` give the figures below, over 
 | Load regulation, 0.1 to 10 mA | | | | 9.7 | 13.8 (ff, 2.1 V) | mV |
 | Current limit, output shorted | | 59 | 33 to 80 | 63 | 37 (ss) to 79 (ff) | mA |
 | Peak input current after enable, no load | | | | 126 | 189 (ss, 3.6 V) | mA |
+| Output after trim, 2.1 V in, 1 mA, 40 mismatch draws | at most 6.3 (project) | | | 0.04 to 4.53 | 4.53 (tt) | mV |
+| Model undershoot against the transistors' (tt) | at most 20 | | | 0.008 | 0.55 (ss) | % |
+| Model's own undershoot, 0.1 to 10 mA in 1 us (tt) | at most 40 (project) | | | 9.67 | 13.79 (ff, 2.1 V) | mV |
+| Model against transistors at the 16 trim codes, 1 mA | at most 900 (project) | | | 8.8 | 43.8 (ss, low passives) | uV |
+
+The last four rows were added once the amplifier was drawn, so they have extracted figures only, from a later `signoff run signoff/kontra_rail.toml` of the same circuit, whose other figures equal the extracted column. The output after trim is the distance from 1.8 V of the code that `trim_search` picks from all 16 in one run of each draw, and every draw picked code 0 or +1. Its limit is half of the 0.7 % step that trim_step_max admits. The model rows come from the `model` bench. model_agreement and the model's own undershoot are judged at tt and printed at every corner (the worst column gives the worst of those prints), and the trim comparison is judged at every corner.
 
 Two figures moved by more than a tenth of their margin, both because the drawn bias copies are fingers where the schematic has single devices. Start-up at the slow corner is 6.7 us faster, because the current limit there rose from 33 mA to 37 mA. A `signoff sim --schematic` run of the startup bench at the slow corner, with only MB, MT, MLN, MLD and MNP split into the drawn 1.5 um fingers, moved the limit from 33.5 mA to 37.5 mA and the start-up from 65.9 us to 58.9 us. The input offset at ff, 3.6 V rose by 1.0 mV, and the same kind of run of the balance bench, with only MPR split into its six drawn 2 um fingers, moved it by 0.9 mV. The quiescent current rose by 2.4 uA with the larger tail. Load regulation equals the undershoot at every corner, so the undershoot figure is the static drop after the step and the output never dips below it.
 
 The amplifier alone is judged by `signoff run signoff/error_amp.toml` (DRC, LVS, extraction and one row). Its gain from fb to pg at 10 Hz, with the pass stage on pg and 1 mA of load, must lie between 33.0 and 35.8 dB. The extracted amplifier gives 34.45 dB at tt, 33.43 dB at the slow corner and 34.43 dB at the fast one.
 
-The real-number model and its agreement with the transistors, the current-cap fault and the datasheet are not built yet. They stand in `signoff/pending`, which CI prints, with the plan's figures that the drawn amplifier no longer follows.
+Three planted faults are caught by the faults checks. The missing twin sink (MLD left out of the schematic and the layout) is caught by input_offset at -15.6 to -9.3 mV. The current cap cut tenfold in the schematic and the layout is caught by the model's own undershoot, 423 mV at tt, while model_agreement still passes because the model and the transistors fall together. The missing contact column of one pair finger's drain is caught by LVS in `signoff/error_amp.toml`.
+
+`signoff/pending`, which CI prints, now holds only the figures of the plan and of its review that the project cannot edit and that the drawn amplifier no longer follows.
 
 ## Layout of the error amplifier
 
@@ -82,17 +94,17 @@ The top cell is `kontra_rail vin gnd vout vref en trim3 trim2 trim1 trim0` in `i
 
 ## Use
 
-You need ngspice, Python 3 with the klayout module (`$PYTHON_EXE` names the interpreter, python3 by default), GNU make, the SKY130 PDK at `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command that judges every bench against the specification's limits. `signoff` is not built here. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is on the pending list.
+You need ngspice, Icarus Verilog and Verilator, Python 3 with the klayout module (`$PYTHON_EXE` names the interpreter, python3 by default), GNU make, the SKY130 PDK at `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command that judges every bench against the specification's limits. `signoff` is not built here. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is on the pending list.
 
 Run the regulator at the typical corner and print its main figures:
 
     make
 
-Run the project's own tests (the measurement scripts against signals with known answers, and the edge capacitance script against small netlists):
+Run the project's own tests (the measurement scripts against signals with known answers, the edge capacitance script against small netlists, the datasheet script's readers, and the model in Icarus and Verilator against typed parameters with known answers):
 
     make check
 
-`make sim BENCH=loop CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off on both configurations, as CI does with `.ci/run`.
+`make sim BENCH=loop CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off on both configurations, as CI does with `.ci/run`. `make model CORNER=tt` characterises the model at one corner and holds it to the transistors, and `make datasheet` runs the datasheet's benches (15 `signoff sim` runs, three at a time, about three minutes) and redraws `doc/curve_*.png` with `doc/datasheet_plots.py`, installing matplotlib with pip when it is missing.
 
 `make layout` draws the error amplifier into `build/gds/error_amp.gds` with KLayout's Python module, extracts it with `signoff extract` and adds RL's edge capacitance, giving `build/pex/error_amp.spice`, the netlist that every bench simulates. `make`, `make sim` and `make signoff` run it first. `make layout-png` renders the GDS into `doc/error_amp_layout.png` with KLayout.
 
@@ -105,5 +117,6 @@ Run the project's own tests (the measurement scripts against signals with known 
 | benches/measure/ | ngspice scripts that the testbenches call to turn waveforms into figures |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | layout/ | Layout scripts, and `layout/edge_caps.py`, which adds the res_high_po edge capacitance to Magic's netlist |
+| model/ | The real-number model and its testbench, the `model` bench (`model/characterise.py`), its block decks in `model/decks/` and its measurements |
 | tests/ | Tests of the measurement and netlist scripts, with their cases and planted faults |
-| doc/ | The design review table, notes on design failures and the script that draws the layout picture |
+| doc/ | The datasheet, its curves and the script that draws them, the design review table, notes on design failures and the script that draws the layout picture |

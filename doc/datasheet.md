@@ -14,6 +14,7 @@ The error amplifier has two stages. An NMOS pair with cascodes drives a PMOS mir
 - 4-bit trim of the output from -3.8 % to +3.6 % in steps of about 0.5 %
 - Enable input that pulls the pass gate to vin and discharges the output while low
 - Only 5 V devices, so no device sees more than its rating at 3.6 V
+- A real-number SystemVerilog model, characterised from the transistors at each corner, for Icarus Verilog and Verilator
 
 ## Block diagram
 
@@ -91,6 +92,7 @@ Every figure in this section comes from `signoff run signoff/kontra_rail.toml`, 
 | Current limit | vout shorted to gnd | 37.4 | 62.6 | 79.5 | | mA | startup |
 | Peak input current | after enable, no load | 43.2 | 126.4 | 189.1 | | mA | startup |
 | Trim step | between adjacent codes from -8 to +7, 1 mA | 0.463 | 0.464 to 0.533 | 0.533 | 0.3 to 0.7 | % | trim |
+| Output after trim | 2.1 V in, 1 mA, 40 mismatch draws, the code nearest 1.8 V, tt, slow and fast only | 0.04 | 0.04 to 4.53 | 4.53 | at most 6.3 (project) | mV | trim_search |
 | Output change at trim code -8 | against code 0, 1 mA | -3.841 | -3.840 | -3.836 | | % | trim |
 | Output change at trim code +7 | against code 0, 1 mA | 3.616 | 3.621 | 3.623 | | % | trim |
 | Systematic input offset | fb less vref, 1 mA, 2.1 V and 3.6 V in | -2.88 | -2.13 to 1.91 | 2.97 | -5 to 5 | mV | balance |
@@ -100,6 +102,8 @@ Every figure in this section comes from `signoff run signoff/kontra_rail.toml`, 
 | Buffered en and trim, complements, inputs at 1.2 V | as above | 7.9e-10 | | 6.5e-9 | -0.05 to 0.1 | | pins |
 | Buffered en and trim, true outputs, inputs at 0.4 V | as above | 2.5e-9 | | 2.0e-8 | -0.05 to 0.1 | | pins |
 | Buffered en and trim, complements, inputs at 0.4 V | as above | 1.000 | 1.000 | 1.000 | at least 0.9 | | pins |
+
+The output after trim is the distance from 1.8 V of the code that a search over all 16 codes picks for each draw. Every draw picked code 0 or +1. The worst is 4.46 mV at slow and 4.20 mV at fast. Its limit is half of the largest step that trim_step_max admits (0.7 % of 1.8 V), because the nearest code always lies within half a step.
 
 A bias settling time of 0 us means that the bias current was already within its band when the 10 ms ramp ended. The line regulation, load regulation, trim range, overshoot, current limit and peak input current are printed by their benches beside the judged figures, and no limit applies to them.
 
@@ -166,3 +170,48 @@ The trim pins are static. Set the code before you assert en. A higher code is re
 ![Error amplifier layout](error_amp_layout.png)
 
 The error amplifier is drawn by `layout/error_amp.py` (`make layout`) and measures 134.8 um by 133.5 um (18,000 um2). Each device group sits in a band with its own tap ring and met1 tracks, and vertical met2 spines on the right join the bands, with RL's ten res_high_po stripes beside them. The input pair is common-centroid on two rows. In `signoff run signoff/error_amp.toml` the layout has no DRC violation (density and antenna rules not run), LVS matches 34 devices and 8 ports, Magic extracts 560.7 fF of wiring capacitance, and the gain from fb to pg at 10 Hz is 33.43 dB (slow) to 34.45 dB (tt) against a window of 33.0 dB to 35.8 dB. The regulator's benches simulate that extraction with 55 fF of RL edge capacitance added by `layout/edge_caps.py`.
+
+## Real-number model
+
+`model/kontra_rail.sv` is a real-number SystemVerilog model of the top cell for your system simulation. It has the top cell's pins, with vin, vref and vout as `real`, en and trim[3:0] as `logic`, and the load current as a `real` input (iload). It compiles in Icarus Verilog (`iverilog -g2012`) and in Verilator (`--binary --timing`). It integrates the output node in fixed steps of 5 ns (parameter STEP_NS), and both of its files set `timescale 1ns / 1ps`. C_OUT (1 uF) and ESR (0.3 Ohm) are parameters of the module.
+
+    i_c  = (i_pass - i_load - v_c / R_div) / (1 + ESR / R_div)
+    C_out dv_c/dt = i_c,    v_out = v_c + ESR i_c
+    tau_d2 dv_d2/dt = G(v_ref - beta_code v_out) - v_d2
+    i_pass = min(F(v_d2, v_in - v_out), I_lim(v_in - v_out))
+
+G is the first stage's DC transfer, whose value and slope at balance are the replica level V_rep and the gain A1, and which saturates at the ends of the d2 swing. F is the driver and pass device's transfer from the d2 level and the headroom to the pass current, and I_lim is the current cap at full drive. beta_code and R_div are the divider's ratio and resistance at each of the 16 codes. While en is low, the pass current is zero and the output discharges through the discharge path R_dis in parallel with the divider. The model starts from its DC operating point at its first step, as SPICE does. When en rises, d2 starts from the bottom of its swing, so the output charges from the current cap. The bias's wake-up of about 1 us, the pass gate's own pole, supply rejection, noise and the inrush spike are not modelled.
+
+The parameters are read from the file that `+parameters=FILE` names, one `name value` a line, which the `model` bench writes at each corner from block runs of the transistors. `make model CORNER=tt` runs it and leaves `model_parameters.txt` in `build/signoff/kontra_rail.sim.model/spec/model/tt/`.
+
+| Parameters | Block run (model/decks) |
+|---|---|
+| G (stage_*) | amp_dc: amplifier and pass stage with vout held at 1.8 V, fb swept from 1.1 V to 1.3 V in 0.5 mV steps |
+| tau_d2 | first_stage_ac: AC run of d2 against fb in the loop opened at the divider top, 1 mA |
+| F, I_lim (drive_*, current_cap) | drive_dc: d2 forced in 50 mV steps over its swing, vout from 0 V to vin in 100 mV steps |
+| beta, r_div | divider_codes: the divider alone at the 16 codes |
+| r_dis | discharge: the pass stage disabled, vout held at 1.8 V |
+
+F and I_lim are taken at the corner's input voltage, and the model reads them by headroom, so at another input the driver's small dependence on vin is not followed.
+
+The same bench runs the transistors' load step (0.1 mA to 10 mA with a 1 us edge, 0.3 Ohm ESR) and the 16 trim codes at 1 mA, and the model's in Icarus. The table gives what `signoff run signoff/kontra_rail.toml` printed at each corner (extracted error amplifier, the other blocks as schematic). model_agreement (at most 20 %) and model_undershoot (at most 40 mV) are judged at tt, and model_trim (at most 900 uV, a tenth of one 0.5 % step) at every corner.
+
+| Corner | Model undershoot (mV) | Transistors' undershoot (mV) | Difference (%) | Largest difference at the 16 codes (uV) | Model's I_lim at 1.8 V out (mA) |
+|---|---|---|---|---|---|
+| tt | 9.675 | 9.674 | 0.008 | 8.8 | 50.9 |
+| slow | 10.684 | 10.625 | 0.55 | 29.1 | 23.5 |
+| fast | 10.739 | 10.727 | 0.12 | 10.0 | 65.8 |
+| slow_high | 8.084 | 8.080 | 0.04 | 4.8 | 44.1 |
+| fast_low | 13.791 | 13.769 | 0.16 | 24.6 | 26.9 |
+| slow_passives_low | 10.537 | 10.522 | 0.15 | 43.8 | 26.0 |
+| fast_passives_high | 11.008 | 11.001 | 0.06 | 10.4 | 50.4 |
+
+With the tt parameters of that run, the testbench's start-up scenario (`model/kontra_rail_tb.sv`, enable at 10 us, no load) reaches its 2 % band 30.9 us after enable, against 31.8 us for the transistors' startup bench, and its disable scenario discharges the output with a time constant of 5.2 ms (R_dis 5.28 kOhm with the divider, 1 uF).
+
+![Model against transistors](curve_model.png)
+
+*Model against transistors on the load step. `signoff sim signoff/kontra_rail.toml model --corner tt`, the model in Icarus against the extracted error amplifier with the other blocks as schematic. The lower panel is the model's output less the transistors'. The model has no pass-gate pole, and during the 1 us edge it runs up to about 0.25 mV above the transistors.*
+
+### Logic
+
+kontra-rail holds no clocked or synthesised logic. en and trim are static pins that the control block buffers with transistors, and those buffers are simulated in every bench. No logic bench, OpenROAD flow or logic fault applies.
