@@ -95,7 +95,13 @@ def read_columns(path, count):
         words = line.split()
         if len(words) != count:
             raise BenchError(f"{path.name}:{number}: expected {count} columns")
-        rows.append([float(word) for word in words])
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path.name}:{number}: unreadable number")
+        if not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path.name}:{number}: value is not finite")
+        rows.append(row)
     if not rows:
         raise BenchError(f"{path.name} is empty")
     return rows
@@ -127,6 +133,8 @@ def characterise(corner):
     rows = read_columns(folder / "drive_dc.txt", 2)
     d2_points = round((d2_last - d2_first) / D2_STEP) + 1
     output_points = round(corner["vdd"] / OUTPUT_STEP) + 1
+    if abs((output_points - 1) * OUTPUT_STEP - corner["vdd"]) > 1e-9:
+        raise BenchError(f"the supply {corner['vdd']:g} V is not a whole number of {OUTPUT_STEP:g} V headroom steps")
     if len(rows) != d2_points * output_points:
         raise BenchError(f"drive_dc: {len(rows)} points, expected {d2_points} by {output_points}")
     for index, row in enumerate(rows):
@@ -134,7 +142,11 @@ def characterise(corner):
             raise BenchError(f"drive_dc: point {index} lies at d2 {row[0]:g}, off the grid")
     by_output = [[rows[j * d2_points + i][1] for i in range(d2_points)] for j in range(output_points)]
     by_headroom = list(reversed(by_output))
-    cap = [row[-1] for row in by_headroom]
+
+    # current cap: the pass current with d2 at the top of its swing
+    share = (d2_high - d2_first) / D2_STEP
+    column = min(int(share), d2_points - 2)
+    cap = [row[column] + (share - column) * (row[column + 1] - row[column]) for row in by_headroom]
 
     # first-stage pole at 1 mA, a load that even a faulted cap carries
     _, _, figures = simulate(corner, "first_stage_ac")
@@ -203,6 +215,8 @@ def main():
         indices, model_codes = read_waveform(run_model(corner, binary, parameters, "trim"))
         if indices != [float(index) for index in range(16)]:
             raise BenchError(f"model trim: read code indices {indices}, expected 0 to 15")
+        undershoot_error = error_pct(model, transistors)
+        trim_difference = largest_difference_uv(model_codes, transistor_codes)
     except (BenchError, MeasureError) as error:
         print(f"model: {error}")
         return 1
@@ -213,8 +227,8 @@ def main():
         print(f"model: code {index - 8:+d} model {a:.7f} V transistors {b:.6f} V")
     print(f"model_undershoot_mv = {model:.6g}")
     print(f"undershoot_mv = {transistors:.6g}")
-    print(f"undershoot_error_pct = {error_pct(model, transistors):.6g}")
-    print(f"trim_difference_uv = {largest_difference_uv(model_codes, transistor_codes):.6g}")
+    print(f"undershoot_error_pct = {undershoot_error:.6g}")
+    print(f"trim_difference_uv = {trim_difference:.6g}")
     return 0
 
 

@@ -194,17 +194,17 @@ The parameters are read from the file that `+parameters=FILE` names, one `name v
 
 F and I_lim are taken at the corner's input voltage, and the model reads them by headroom, so at another input the driver's small dependence on vin is not followed.
 
-The same bench runs the transistors' load step (0.1 mA to 10 mA with a 1 us edge, 0.3 Ohm ESR) and the 16 trim codes at 1 mA, and the model's in Icarus. The table gives what `signoff run signoff/kontra_rail.toml` printed at each corner (extracted error amplifier, the other blocks as schematic). model_agreement (at most 20 %) and model_undershoot (at most 40 mV) are judged at tt, and model_trim (at most 900 uV, a tenth of one 0.5 % step) at every corner.
+The same bench runs the transistors' load step (0.1 mA to 10 mA with a 1 us edge, 0.3 Ohm ESR) and the 16 trim codes at 1 mA, and the model's in Icarus. The table gives what `signoff sim signoff/kontra_rail.toml model` printed at each of the seven corners (extracted error amplifier, the other blocks as schematic). The figures that `signoff run` judges were the same in its own run. model_agreement (at most 20 %) and model_undershoot (at most 40 mV) are judged at tt, and model_trim (at most 900 uV, a tenth of one 0.5 % step) at every corner.
 
 | Corner | Model undershoot (mV) | Transistors' undershoot (mV) | Difference (%) | Largest difference at the 16 codes (uV) | Model's I_lim at 1.8 V out (mA) |
 |---|---|---|---|---|---|
 | tt | 9.675 | 9.674 | 0.008 | 8.8 | 50.9 |
-| slow | 10.684 | 10.625 | 0.55 | 29.1 | 23.5 |
+| slow | 10.684 | 10.625 | 0.55 | 29.1 | 22.4 |
 | fast | 10.739 | 10.727 | 0.12 | 10.0 | 65.8 |
 | slow_high | 8.084 | 8.080 | 0.04 | 4.8 | 44.1 |
-| fast_low | 13.791 | 13.769 | 0.16 | 24.6 | 26.9 |
-| slow_passives_low | 10.537 | 10.522 | 0.15 | 43.8 | 26.0 |
-| fast_passives_high | 11.008 | 11.001 | 0.06 | 10.4 | 50.4 |
+| fast_low | 13.791 | 13.769 | 0.16 | 24.6 | 25.4 |
+| slow_passives_low | 10.537 | 10.522 | 0.15 | 43.8 | 23.8 |
+| fast_passives_high | 11.008 | 11.001 | 0.06 | 10.4 | 50.3 |
 
 With the tt parameters of that run, the testbench's start-up scenario (`model/kontra_rail_tb.sv`, enable at 10 us, no load) reaches its 2 % band 30.9 us after enable, against 31.8 us for the transistors' startup bench, and its disable scenario discharges the output with a time constant of 5.2 ms (R_dis 5.28 kOhm with the divider, 1 uF).
 
