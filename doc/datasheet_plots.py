@@ -15,6 +15,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from measure import MeasureError, level_at, read_waveform  # noqa: E402
+
 DOC = ROOT / "doc"
 CONFIG = "signoff/kontra_rail.toml"
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
@@ -463,20 +466,12 @@ def plot_noise(pyplot, table):
     save(pyplot, canvas, "curve_noise.png", [run])
 
 
-def two_columns(path):
-    """Read a file of time and value columns, as the model bench writes them."""
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        try:
-            first, second = (float(each) for each in line.split())
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: cannot read {line.strip()}") from None
-        rows.append((first, second))
-    if len(rows) < 2:
-        raise DatasheetError(f"{path}: holds no data")
-    return [row[0] for row in rows], [row[1] for row in rows]
+def record(path):
+    """Read a time and value record with the model bench's own reader."""
+    try:
+        return read_waveform(path)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def plot_model(pyplot, table):
@@ -486,9 +481,10 @@ def plot_model(pyplot, table):
     model_error = figure(figures, "undershoot_error_pct", run)[0]
     trim_difference = figure(figures, "trim_difference_uv", run)[0]
     canvas, (upper, lower) = figure_canvas(pyplot, 2)
-    for path, name, colour, style in ((folder / "load_step" / "load_step.txt", "transistors", COLOURS["tt"], "-"),
-                                      (folder / "model_load_step.txt", "model in Icarus", "black", "--")):
-        time_s, vout = two_columns(path)
+    transistor_time, transistor_vout = record(folder / "load_step" / "load_step.txt")
+    model_time, model_vout = record(folder / "model_load_step.txt")
+    for time_s, vout, name, colour, style in ((transistor_time, transistor_vout, "transistors", COLOURS["tt"], "-"),
+                                              (model_time, model_vout, "model in Icarus", "black", "--")):
         upper.plot([value * 1e6 for value in time_s], vout, color=colour, linestyle=style, linewidth=1, label=name)
     upper.set_ylabel("vout (V)", fontsize=9)
     upper.set_title(f"Model against transistors, {label(run, table)}: undershoot differs by {model_error:.2f} %", fontsize=9)
@@ -496,31 +492,12 @@ def plot_model(pyplot, table):
     upper.set_xlim(80, 200)
     lower.set_xlabel("time (us)", fontsize=9)
     lower.set_ylabel("model less transistors (uV)", fontsize=9)
-    model_time, model_vout = two_columns(folder / "model_load_step.txt")
-    transistor_time, transistor_vout = two_columns(folder / "load_step" / "load_step.txt")
     lower.plot([value * 1e6 for value in transistor_time],
-               [(interpolate(model_time, model_vout, moment) - value) * 1e6
+               [(level_at(model_time, model_vout, moment) - value) * 1e6
                 for moment, value in zip(transistor_time, transistor_vout)], color="black", linewidth=1,
                label=f"largest difference at the 16 trim codes {trim_difference:.0f} uV")
     lower.legend(fontsize=7, loc="upper right")
     save(pyplot, canvas, "curve_model.png", [run])
-
-
-def interpolate(times, values, moment):
-    """Value of a record at a moment, linear between samples and held past its ends."""
-    if moment <= times[0]:
-        return values[0]
-    if moment >= times[-1]:
-        return values[-1]
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= moment:
-            low = middle
-        else:
-            high = middle
-    share = (moment - times[low]) / (times[high] - times[low])
-    return values[low] + share * (values[high] - values[low])
 
 
 RUNS_BY_NAME = {run.name: run for run in RUNS}

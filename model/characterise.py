@@ -197,6 +197,8 @@ def main():
         parameters.write_text(parameters_text)
 
         # transistors' load step and trim codes
+        # The load step is a deck of its own, not benches/load_step.sp, because that bench
+        # refuses an output that collapses after the step, which the current-cap fault must still read.
         folder, _, _ = simulate(corner, "load_step")
         times, values = read_waveform(folder / "load_step.txt")
         transistors = undershoot_mv(times, values, 80e-6, 100e-6, 200e-6, 1.7, 1.9)

@@ -35,12 +35,34 @@ def read_waveform(path):
     return times, values
 
 
-def average(times, values, start, stop):
-    """Time-weighted average over [start, stop], linear between samples."""
+def check_window(times, start, stop):
+    """Refuse a window that holds no time or runs past the record."""
     if stop <= start:
         raise MeasureError(f"window from {start:g} to {stop:g} is empty")
     if start < times[0] or stop > times[-1] * (1 + 1e-9):
         raise MeasureError(f"window {start:g} to {stop:g} lies outside the record {times[0]:g} to {times[-1]:g}")
+
+
+def level_at(times, values, moment):
+    """Value at a moment, linear between samples and held past the record's ends."""
+    if moment <= times[0]:
+        return values[0]
+    if moment >= times[-1]:
+        return values[-1]
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    share = (moment - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def average(times, values, start, stop):
+    """Time-weighted average over [start, stop], linear between samples."""
+    check_window(times, start, stop)
     area = 0.0
     for index in range(len(times) - 1):
         left, right = max(times[index], start), min(times[index + 1], stop)
@@ -55,10 +77,7 @@ def average(times, values, start, stop):
 
 def lowest(times, values, start, stop):
     """Least value over [start, stop], counting the window's interpolated ends."""
-    if stop <= start:
-        raise MeasureError(f"window from {start:g} to {stop:g} is empty")
-    if start < times[0] or stop > times[-1] * (1 + 1e-9):
-        raise MeasureError(f"window {start:g} to {stop:g} lies outside the record {times[0]:g} to {times[-1]:g}")
+    check_window(times, start, stop)
     floor = math.inf
     for index in range(len(times) - 1):
         left, right = max(times[index], start), min(times[index + 1], stop)

@@ -56,10 +56,10 @@ def figures_of(call, path):
         points = datasheet_plots.source_pwl(path.read_text(), arguments[0])
         return {"points": len(points), "last_time": points[-1][0], "last_value": points[-1][1]}
     if kind == "columns":
-        times, values = datasheet_plots.two_columns(path)
+        times, values = datasheet_plots.record(path)
         found = {"length": len(times), "first": values[0], "last": values[-1]}
         for moment in arguments:
-            found[f"at_{moment}"] = datasheet_plots.interpolate(times, values, float(moment))
+            found[f"at_{moment}"] = datasheet_plots.level_at(times, values, float(moment))
         return found
     if kind == "number":
         return {"value": datasheet_plots.spice_number(arguments[0])}

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tests"))
-from measure import MeasureError, average, coded_values, error_pct, largest_difference_uv, read_waveform, undershoot_mv  # noqa: E402
+from measure import MeasureError, average, coded_values, error_pct, largest_difference_uv, level_at, read_waveform, undershoot_mv  # noqa: E402
 from run_measures import KNOWN_MISSES  # noqa: E402
 
 SOURCES = [ROOT / "model" / "kontra_rail.sv", ROOT / "model" / "kontra_rail_tb.sv"]
@@ -163,8 +163,7 @@ def simulate(run, folder, parameters, scenario, **plusargs):
 
 def at(record, moment):
     """Value of a record at a moment, linear between samples."""
-    times, values = record
-    return average(times, values, moment - 1e-9, moment + 1e-9)
+    return level_at(*record, moment)
 
 
 def crossing(record, level):
