@@ -14,10 +14,10 @@ rtrim0 trim0 0 1k
 
 * blocks wired as in the top cell, with the loop opened at the divider top
 xcontrol vin 0 en trim3 trim2 trim1 trim0 en_i en_b t3 t2 t1 t0 t3_b t2_b t1_b t0_b control
-xbias vin 0 en_i en_b ib bias
+xbias vin 0 en_i en_b vref fb third ib bias
 xamp vin 0 vref fb ib en_i en_b pg error_amp
 xpass vin 0 pg vout en_i en_b pass_stage
-xdivider top 0 fb t3 t2 t1 t0 t3_b t2_b t1_b t0_b divider
+xdivider top 0 fb third t3 t2 t1 t0 t3_b t2_b t1_b t0_b divider
 cw_pg pg 0 30f
 cw_fb fb 0 5f
 cw_ib ib 0 5f

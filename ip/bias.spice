@@ -1,5 +1,5 @@
 * kontra-rail bias reference
-.subckt bias vin gnd en_i en_b ib
+.subckt bias vin gnd en_i en_b vref fb third ib
 
 * beta multiplier core
 xmn1 ngate ngate rbot gnd sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ unit device, 0.1 uA per square keeps it in weak inversion

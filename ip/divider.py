@@ -4,6 +4,7 @@ from pathlib import Path
 
 UNIT_L = 2.52                     # um at w = 1 um, about 1.2 kOhm
 TOP, TAPS, BOTTOM = 92, 15, 193   # units above tap0, between tap0 and tap15, below tap15
+THIRD = 200                       # units above the node at a third of vout, the soft start's preset
 SW_W, SW_L = 2.0, 0.9
 CFF_SIDE = 22.0                  # um, about 1 pF
 OUT = Path(__file__).with_name("divider.spice")
@@ -14,11 +15,14 @@ def junctions(w):
 nodes = ["vout"]
 count = TOP + TAPS + BOTTOM
 for k in range(1, count):
-    nodes.append(f"tap{k - TOP}" if TOP <= k <= TOP + TAPS else f"s{k}")
+    if TOP <= k <= TOP + TAPS:
+        nodes.append(f"tap{k - TOP}")
+    else:
+        nodes.append("third" if k == THIRD else f"s{k}")
 nodes.append("gnd")
 
 out = ["* kontra-rail feedback divider, written by ip/divider.py",
-       ".subckt divider vout gnd fb t3 t2 t1 t0 t3_b t2_b t1_b t0_b", ""]
+       ".subckt divider vout gnd fb third t3 t2 t1 t0 t3_b t2_b t1_b t0_b", ""]
 
 for k in range(count):
     if k == 0:

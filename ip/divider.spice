@@ -1,5 +1,5 @@
 * kontra-rail feedback divider, written by ip/divider.py
-.subckt divider vout gnd fb t3 t2 t1 t0 t3_b t2_b t1_b t0_b
+.subckt divider vout gnd fb third t3 t2 t1 t0 t3_b t2_b t1_b t0_b
 
 * upper string
 xr1 vout s1 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
@@ -206,8 +206,8 @@ xr196 s195 s196 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % st
 xr197 s196 s197 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
 xr198 s197 s198 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
 xr199 s198 s199 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
-xr200 s199 s200 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
-xr201 s200 s201 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
+xr200 s199 third gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
+xr201 third s201 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
 xr202 s201 s202 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
 xr203 s202 s203 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
 xr204 s203 s204 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
@@ -552,7 +552,7 @@ cs196 s196 gnd 0.3f
 cs197 s197 gnd 0.3f
 cs198 s198 gnd 0.3f
 cs199 s199 gnd 0.3f
-cs200 s200 gnd 0.3f
+cthird third gnd 0.3f
 cs201 s201 gnd 0.3f
 cs202 s202 gnd 0.3f
 cs203 s203 gnd 0.3f

@@ -4,7 +4,7 @@ kontra-rail model: divider ratio at the 16 trim codes
 
 * divider from a held output, trim lines driven at the rails
 vout vout 0 1.8
-xdivider vout 0 fb t3 t2 t1 t0 t3_b t2_b t1_b t0_b divider
+xdivider vout 0 fb third t3 t2 t1 t0 t3_b t2_b t1_b t0_b divider
 vt3 t3 0 0
 vt2 t2 0 0
 vt1 t1 0 0
