@@ -1,0 +1,10 @@
+delay, an edge that is neither rise nor fall
+* expect refused
+v1 a 0 pwl(0 1 10u 1 30u 0)
+r1 a 0 1k
+.control
+setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+tran 0.01u 60u
+measure_delay v(a) 0.1 down 10u 1e6 delay_us
+.endc
+.end
