@@ -47,6 +47,5 @@ xmrc rm rm gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1 ad=2.61 as=2.61 pd=18.58
 
 * drive the pass gate
 xmcs pg ls cs gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ g_m/I_D about 8 at 10 mA, small gate keeps d2 light
-xmd pg pg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pass finger, N = 300
 
 .ends

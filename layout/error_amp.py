@@ -365,10 +365,9 @@ def floorplan():
     mt = ["gnd"] + ["ib", "tail", "ib", "gnd"] * 14
     mlim = ["gnd"] + ["ib", "cs", "ib", "gnd"] * 12
     return [
-        Band("pmos", True, ["d2", "pb", "d1", "vrep", "cg", "pg", "en_i"], ["vin"], [
+        Band("pmos", True, ["d2", "pb", "d1", "vrep", "cg", "en_i"], ["vin"], [
             Group("pmos_bias", "p", 2000, 4000, [DUMMY_P, pmos_bias, DUMMY_P]),
             Group("mpe", "p", 1000, 500, [["vin", "en_i", "pb"]]),
-            Group("md", "p", 10000, 500, [["vin", "pg", "pg"]]),
             Group("m3_m4", "p", 10000, 4000, [DUMMY_P, mirror, DUMMY_P]),
         ]),
         Band("cascodes", False, ["d2", "cg", "d1"], ["c1", "c2", "tail"], [
