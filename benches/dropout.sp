@@ -22,7 +22,9 @@ iload vout 0 10m
 op
 let dr_vout = v(vout)
 let dr_gate = v(xdut.pg)
+let dr_well = v(vin) - v(xdut.xpass.vw)
 echo "vout_v = $&dr_vout"
 echo "pass_gate_v = $&dr_gate"
+echo "well_below_vin_v = $&dr_well"
 .endc
 .end
