@@ -48,7 +48,7 @@ foreach supply 0 1.0
 end
 
 * supply collapse
-save i(vfall) v(vin_fall) v(vout_fall) v(xfall.pg)
+save i(vfall) v(vin_fall) v(vout_fall)
 tran 0.05u 300u
 
 * A script call leaves its own empty circuit behind, so the figures are taken
