@@ -45,5 +45,13 @@ foreach pn_name en_b t3_b t2_b t1_b t0_b
   let pn_complement = v(xdut.$pn_name)/pn_supply
   echo "input_low_complement_frac = $&pn_complement"
 end
+
+* current into each pin held at vin, from the drop across its 1 kOhm
+alter vlevel dc = $&pn_supply
+op
+foreach pn_name en trim3 trim2 trim1 trim0
+  let pn_current = abs(v(level) - v($pn_name))/1k*1e6
+  echo "pin_current_ua = $&pn_current"
+end
 .endc
 .end
