@@ -9,10 +9,11 @@ vref ref_source 0 1.2
 rref ref_source vref 10k
 ven en_source 0 pwl(0 0 20u 0 20.01u 1.8)
 ren en_source en 1k
+* code 0 to 600 us, then -8 (trim3 and trim2 high) and +7 (trim2 high alone)
 vtrim3 trim3_source 0 pwl(0 0 600u 0 600.01u 1.8 700u 1.8 700.01u 0)
-vtrim2 trim2_source 0 pwl(0 0 700u 0 700.01u 1.8)
-vtrim1 trim1_source 0 pwl(0 0 700u 0 700.01u 1.8)
-vtrim0 trim0_source 0 pwl(0 0 700u 0 700.01u 1.8)
+vtrim2 trim2_source 0 pwl(0 0 600u 0 600.01u 1.8)
+vtrim1 trim1_source 0 0
+vtrim0 trim0_source 0 0
 rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k

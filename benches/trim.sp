@@ -8,12 +8,12 @@ rref ref_source vref 10k
 ven en_source 0 pwl(0 0 10u 0 10.01u 1.8)
 ren en_source en 1k
 
-* trim pins count up from -8, one code every 40 us from 200 us
+* trim pins count up from -8 in Gray code, one code every 40 us from 200 us
 * Code -8 is set before enable, because only the load can pull the output down to it.
 vtrim3 trim3_source 0 pwl(0 1.8 520u 1.8 520.01u 0)
-vtrim2 trim2_source 0 pulse(0 1.8 360u 10n 10n 160u 320u)
-vtrim1 trim1_source 0 pulse(0 1.8 280u 10n 10n 80u 160u)
-vtrim0 trim0_source 0 pulse(0 1.8 240u 10n 10n 40u 80u)
+vtrim2 trim2_source 0 pwl(0 1.8 360u 1.8 360.01u 0 680u 0 680.01u 1.8)
+vtrim1 trim1_source 0 pulse(0 1.8 280u 10n 10n 160u 320u)
+vtrim0 trim0_source 0 pulse(0 1.8 240u 10n 10n 80u 160u)
 rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k

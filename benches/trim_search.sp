@@ -27,11 +27,11 @@ iload vout 0 1m
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
 
-* pin levels for codes -8 to +7, trim3 the sign bit
+* pin levels for codes -8 to +7 in Gray code
 compose ts_trim3 values 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0
-compose ts_trim2 values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
-compose ts_trim1 values 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1
-compose ts_trim0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+compose ts_trim2 values 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1
+compose ts_trim1 values 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0
+compose ts_trim0 values 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0
 
 * Every code is solved in this one run, so all sixteen share the run's mismatch draw.
 let ts_values = vector(16)

@@ -435,7 +435,7 @@ def plot_trim(pyplot, table):
     canvas, (axis,) = figure_canvas(pyplot)
     axis.plot(codes, vout, marker="o", markersize=3, color=COLOURS["tt"], linewidth=1)
     axis.set_xticks(range(-8, 8))
-    axis.set_xlabel("trim code (trim3..trim0, two's complement)", fontsize=9)
+    axis.set_xlabel("trim code (trim3..trim0 in Gray code)", fontsize=9)
     axis.set_ylabel("vout (V)", fontsize=9)
     axis.set_title(f"Output against trim code at 1 mA, {label(run, table)}, "
                    f"steps {smallest:.2f} to {largest:.2f} %", fontsize=9)

@@ -34,12 +34,19 @@ for k in range(count):
         out += ["", "* lower string"]
     out.append(f"xr{k+1} {nodes[k]} {nodes[k+1]} gnd sky130_fd_pr__res_high_po w=1 l={UNIT_L} $ common unit, 0.5 % step")
 
-# tap index u = code + 8 = {t3_b, t2, t1, t0}
+# The taps sit on the tree's leaves in Gray order, so adjacent codes differ in one pin and open
+# pins select code 0. Leaf p, the pins {t3, t2, t1, t0} read as a number, holds tap u, where
+# Gray(u) = p XOR 1100 and u = code + 8.
+def gray(u):
+    return u ^ (u >> 1)
+
+TAP_AT_LEAF = {gray(u) ^ 0b1100: u for u in range(16)}
+
 sw = f"w={SW_W:g} l={SW_L:g} {junctions(SW_W)}"
-levels = [("t0", "t0_b", "tap", "pair", 8, "* select bit 0"),
-          ("t1", "t1_b", "pair", "quad", 4, "* select bit 1"),
-          ("t2", "t2_b", "quad", "half", 2, "* select bit 2"),
-          ("t3_b", "t3", "half", "fb", 1, "* select bit 3, t3_b picks the lower half")]
+levels = [("t0", "t0_b", "leaf", "pair", 8, "* select by trim0"),
+          ("t1", "t1_b", "pair", "quad", 4, "* select by trim1"),
+          ("t2", "t2_b", "quad", "half", 2, "* select by trim2"),
+          ("t3", "t3_b", "half", "fb", 1, "* select by trim3")]
 n = 0
 for one, zero, child, parent, groups, label in levels:
     out += ["", label]
@@ -47,7 +54,8 @@ for one, zero, child, parent, groups, label in levels:
         dest = parent if groups == 1 else f"{parent}{g}"
         for bit, gate in ((0, zero), (1, one)):
             n += 1
-            out.append(f"xms{n} {dest} {gate} {child}{2*g+bit} gnd sky130_fd_pr__nfet_05v0_nvt {sw} $ shortest L, four in series stay near 20 kOhm at ss -40 C")
+            source = f"tap{TAP_AT_LEAF[2*g + bit]}" if child == "leaf" else f"{child}{2*g + bit}"
+            out.append(f"xms{n} {dest} {gate} {source} gnd sky130_fd_pr__nfet_05v0_nvt {sw} $ shortest L, four in series stay near 20 kOhm at ss -40 C")
 
 out += ["", "* feed-forward capacitor",
         "* Size it for about 2 x (0.3 pF input + tree + half the string's own capacitance), since the string's",

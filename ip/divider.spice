@@ -308,25 +308,25 @@ xr298 s297 s298 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % st
 xr299 s298 s299 gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
 xr300 s299 gnd gnd sky130_fd_pr__res_high_po w=1 l=2.52 $ common unit, 0.5 % step
 
-* select bit 0
-xms1 pair0 t0_b tap0 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms2 pair0 t0 tap1 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms3 pair1 t0_b tap2 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms4 pair1 t0 tap3 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms5 pair2 t0_b tap4 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms6 pair2 t0 tap5 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms7 pair3 t0_b tap6 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms8 pair3 t0 tap7 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms9 pair4 t0_b tap8 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms10 pair4 t0 tap9 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms11 pair5 t0_b tap10 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms12 pair5 t0 tap11 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms13 pair6 t0_b tap12 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms14 pair6 t0 tap13 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms15 pair7 t0_b tap14 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms16 pair7 t0 tap15 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+* select by trim0
+xms1 pair0 t0_b tap8 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms2 pair0 t0 tap9 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms3 pair1 t0_b tap11 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms4 pair1 t0 tap10 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms5 pair2 t0_b tap15 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms6 pair2 t0 tap14 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms7 pair3 t0_b tap12 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms8 pair3 t0 tap13 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms9 pair4 t0_b tap7 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms10 pair4 t0 tap6 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms11 pair5 t0_b tap4 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms12 pair5 t0 tap5 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms13 pair6 t0_b tap0 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms14 pair6 t0 tap1 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms15 pair7 t0_b tap3 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms16 pair7 t0 tap2 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
 
-* select bit 1
+* select by trim1
 xms17 quad0 t1_b pair0 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
 xms18 quad0 t1 pair1 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
 xms19 quad1 t1_b pair2 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
@@ -336,15 +336,15 @@ xms22 quad2 t1 pair5 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 p
 xms23 quad3 t1_b pair6 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
 xms24 quad3 t1 pair7 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
 
-* select bit 2
+* select by trim2
 xms25 half0 t2_b quad0 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
 xms26 half0 t2 quad1 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
 xms27 half1 t2_b quad2 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
 xms28 half1 t2 quad3 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
 
-* select bit 3, t3_b picks the lower half
-xms29 fb t3 half0 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
-xms30 fb t3_b half1 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+* select by trim3
+xms29 fb t3_b half0 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
+xms30 fb t3 half1 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L, four in series stay near 20 kOhm at ss -40 C
 
 * feed-forward capacitor
 * Size it for about 2 x (0.3 pF input + tree + half the string's own capacitance), since the string's

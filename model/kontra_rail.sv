@@ -107,9 +107,11 @@ module kontra_rail #(
       $fatal(1, "model parameters: a time constant, resistance, step or swing is not positive");
   end
 
-  // code index 0 is code -8, index 8 is code 0
+  // code index 0 is code -8, index 8 is code 0; the pins are Gray(index) XOR 1100
   function automatic int code_index(input logic [3:0] pins);
-    return int'({~pins[3], pins[2:0]});
+    logic [3:0] gray;
+    gray = pins ^ 4'b1100;
+    return int'({gray[3], ^gray[3:2], ^gray[3:1], ^gray});
   endfunction
 
   // interpolate a table column between grid points, in log where both ends conduct

@@ -10,12 +10,19 @@ module kontra_rail_tb;
   real iload = 0.0;
   real vout;
   real hold_load;
-  int hold_code;
+  logic [3:0] hold_code;
+  logic [3:0] hold_pins;
+  bit pins_given;
   string scenario;
   string output_path;
   int fd;
 
   kontra_rail dut (.vin(vin), .vref(vref), .en(en), .trim(trim), .iload(iload), .vout(vout));
+
+  // pins of a code index, in the regulator's Gray code
+  function automatic logic [3:0] pins_of(input logic [3:0] index);
+    return (index ^ (index >> 1)) ^ 4'b1100;
+  endfunction
 
   // load step from 0.1 mA to 10 mA at 100 us with a 1 us edge
   task automatic load_step();
@@ -35,16 +42,16 @@ module kontra_rail_tb;
   task automatic trim_codes();
     iload = 1e-3;
     for (int index = 0; index < 16; index++) begin
-      trim = 4'(index ^ 8);
+      trim = pins_of(4'(index));
       #25000;
       $fwrite(fd, "%0d %.9e\n", index, vout);
     end
   endtask
 
-  // a steady load and code for 50 us
-  task automatic hold(input real load, input int index);
+  // a steady load and code for 50 us, or the pins given as they are
+  task automatic hold(input real load, input logic [3:0] index);
     iload = load;
-    trim = 4'(index ^ 8);
+    trim = pins_given ? hold_pins : pins_of(index);
     while ($realtime < 50e3) begin
       #5;
       $fwrite(fd, "%.9e %.9e\n", $realtime * 1e-9, vout);
@@ -78,7 +85,8 @@ module kontra_rail_tb;
     if (!$value$plusargs("output=%s", output_path)) $fatal(1, "no +output= file given");
     if ($value$plusargs("vin=%f", vin)) $display("vin = %g V", vin);
     if (!$value$plusargs("load=%f", hold_load)) hold_load = 1e-3;
-    if (!$value$plusargs("code=%d", hold_code)) hold_code = 8;
+    if (!$value$plusargs("code=%d", hold_code)) hold_code = 4'd8;
+    pins_given = $value$plusargs("pins=%b", hold_pins) != 0;
     fd = $fopen(output_path, "w");
     if (fd == 0) $fatal(1, "cannot write %0s", output_path);
     if (scenario == "load_step") load_step();

@@ -228,6 +228,11 @@ def model_cases(run, folder):
         worst = max(abs(outputs[index] - (1.8 + 0.01 * (index - 8))) for index in range(16))
         cases.append(expect("model_trim_codes", worst, 0.0, 100e-6))
 
+        # pins read as the datasheet's Gray code: open pins are code 0, 0100 is +7, 1100 is -8
+        for pins, code in (("0000", 0), ("0001", 1), ("0100", 7), ("1000", -1), ("1100", -8), ("1111", -6)):
+            record = steady(f"pins_{pins}", trimmed, "hold", pins=pins)
+            cases.append(expect(f"model_pins_{pins}", at(record, 49e-6), 1.8 + 0.01 * code, 100e-6))
+
         # dropout: no drive at zero headroom, 2.0 V in
         def starve(lines):
             out, index = [], 0

@@ -16,19 +16,20 @@ vt0_b t0_b 0 {vdd}
 .csparam supply={vdd}
 
 .control
+* pin levels for codes -8 to +7 in Gray code
+compose trim3_table values 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0
+compose trim2_table values 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1
+compose trim1_table values 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0
+compose trim0_table values 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0
+
 let code_index = 0
 while code_index < 16
 
-  * set the pins of code index - 8, whose bits are the index with its top bit flipped
-  let bits = code_index + 8 - 16*floor((code_index + 8)/16)
-  let bit3 = floor(bits/8)
-  let bit2 = floor(bits/4) - 2*floor(bits/8)
-  let bit1 = floor(bits/2) - 2*floor(bits/4)
-  let bit0 = bits - 2*floor(bits/2)
-  let level3 = bit3*supply
-  let level2 = bit2*supply
-  let level1 = bit1*supply
-  let level0 = bit0*supply
+  * set the lines of code index - 8
+  let level3 = trim3_table[code_index]*supply
+  let level2 = trim2_table[code_index]*supply
+  let level1 = trim1_table[code_index]*supply
+  let level0 = trim0_table[code_index]*supply
   let level3_b = supply - level3
   let level2_b = supply - level2
   let level1_b = supply - level1

@@ -27,15 +27,20 @@ resr esr_node 0 0.1
 iload vout 0 1m
 
 .control
+* pin levels for codes -8 to +7 in Gray code
+compose trim3_table values 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0
+compose trim2_table values 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1
+compose trim1_table values 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0
+compose trim0_table values 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0
+
 let code_index = 0
 while code_index < 16
 
-  * set the pins of code index - 8, whose bits are the index with its top bit flipped
-  let bits = code_index + 8 - 16*floor((code_index + 8)/16)
-  let level3 = 1.8*floor(bits/8)
-  let level2 = 1.8*(floor(bits/4) - 2*floor(bits/8))
-  let level1 = 1.8*(floor(bits/2) - 2*floor(bits/4))
-  let level0 = 1.8*(bits - 2*floor(bits/2))
+  * set the pins of code index - 8
+  let level3 = 1.8*trim3_table[code_index]
+  let level2 = 1.8*trim2_table[code_index]
+  let level1 = 1.8*trim1_table[code_index]
+  let level0 = 1.8*trim0_table[code_index]
   alter vtrim3 dc = $&level3
   alter vtrim2 dc = $&level2
   alter vtrim1 dc = $&level1
