@@ -1,0 +1,11 @@
+excursion, a 2 mV overshoot before a 4 mV undershoot
+* expect excursion_mv 4 0.01
+vout out 0 pwl(0 1.0 20u 1.0 21u 1.012 25u 1.01 60u 1.01 65u 0.996 70u 1.0 100u 1.0)
+rout out 0 1k
+.control
+setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+tran 0.05u 100u
+compose steps values 20u 60u
+measure_excursion v(out) steps 40u 5u 1e3 excursion_mv 0.9 1.1
+.endc
+.end
