@@ -38,8 +38,8 @@ save v(xfast.en_i) v(xfast.t3) v(xfast.t2) v(xfast.t1) v(xfast.t0)
 save v(xslow.en_i) v(xslow.t3) v(xslow.t2) v(xslow.t1) v(xslow.t0)
 tran 5u 11m
 
-* highest output over each ramp and the millisecond after it
-measure_peak abs(v(vout_fast)) 0 1.1m 1 vout_peak_v
+* highest output over each run, the ramp and what follows it
+measure_peak abs(v(vout_fast)) 0 11m 1 vout_peak_v
 measure_peak abs(v(vout_slow)) 0 11m 1 vout_peak_v
 
 * highest level of each open pin over its ramp
