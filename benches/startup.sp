@@ -18,13 +18,14 @@ xopen vin_open 0 vout_open vref_open en_open trim3 trim2 trim1 trim0 kontra_rail
 cout_open vout_open esr_open 1u
 resr_open esr_open 0 0.1
 
-* at 1 mA
+* at 10 mA, with its own supply sense
+vsense_load vin vin_load 0
 rref_load ref_source vref_load 10k
 ren_load en_source en_load 1k
-xload vin 0 vout_load vref_load en_load trim3 trim2 trim1 trim0 kontra_rail
+xload vin_load 0 vout_load vref_load en_load trim3 trim2 trim1 trim0 kontra_rail
 cout_load vout_load esr_load 1u
 resr_load esr_load 0 0.1
-rload vout_load 0 1.8k
+rload vout_load 0 180
 
 * output shorted, for the current limit
 rref_short ref_source vref_short 10k
@@ -34,7 +35,7 @@ vshort vout_short 0 0
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
-save v(vout_open) v(vout_load) i(vshort) i(vsense_open) v(xopen.xbias.rtop) v(xopen.xbias.rbot) v(xload.xbias.rtop) v(xload.xbias.rbot)
+save v(vout_open) v(vout_load) i(vshort) i(vsense_open) i(vsense_load) v(xopen.xbias.rtop) v(xopen.xbias.rbot) v(xload.xbias.rtop) v(xload.xbias.rbot) v(xopen.xbias.ramp) v(xopen.xbias.half) v(xload.xbias.ramp) v(xload.xbias.half)
 tran 0.05u 300u
 
 * write the unloaded output and its input current for the datasheet
@@ -50,11 +51,20 @@ echo "current_limit_ma = $&st_limit"
 * inrush of the unloaded regulator
 measure_peak i(vsense_open) 10u 300u 1e3 inrush_ma
 
+* input current above the load, spike at enable included
+let st_above_load = i(vsense_load) - v(vout_load)/180
+measure_peak i(vsense_open) 10u 300u 1e3 input_current_ma
+measure_peak st_above_load 10u 300u 1e3 input_current_ma
+
 * bias current, read as the voltage across the bias resistor
 let bias_open = v(xopen.xbias.rtop) - v(xopen.xbias.rbot)
 let bias_load = v(xload.xbias.rtop) - v(xload.xbias.rbot)
 measure_settle bias_open 10u 250u 300u 0.1 0.03 0.2 bias_settle_us
 measure_settle bias_load 10u 250u 300u 0.1 0.03 0.2 bias_settle_us
+
+* soft-start time, from enable until the ramp last rises through half of vref, where the injection ends
+measure_crossing v(xopen.xbias.ramp) v(xopen.xbias.half) 10u 300u softstart_us
+measure_crossing v(xload.xbias.ramp) v(xload.xbias.half) 10u 300u softstart_us
 
 * output into its 2 % band
 measure_settle v(vout_open) 10u 250u 300u 0.02 1.7 1.9 settle_us overshoot_mv

@@ -1,4 +1,4 @@
-* kontra-rail bias reference
+* kontra-rail bias reference and soft start
 .subckt bias vin gnd en_i en_b vref fb third ib
 
 * beta multiplier core
@@ -32,6 +32,81 @@ xmss st ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.
 xmsd st en_b gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears st while disabled
 xmsi pgate st gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the PMOS gates down to kick the core
 
+* copy vref onto the timing resistor
+* The OTA holds top at vref, so the resistor carries vref/R and half sits at vref/2.
+xmvt ota_tail ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two thirds of xmn1, 1 uA tail
+xmva ota_out vref ota_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long and narrow, moderate inversion slews further for its g_m
+xmvb ota_diode top ota_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xmva
+xmvl ota_diode ota_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, diode side
+xmvm ota_out ota_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xmvl
+xmvc top ota_out vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units of xmrc, 2 uA, long for the copy's match
+xcvc ota_out top sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF Miller capacitor, 6 % overshoot on a 50 mV step of vref
+xrt1 top rt1 gnd sky130_fd_pr__res_high_po w=0.35 l=50 $ twelve stripes of 50 um, about 600 kOhm, half taken between the sixth and seventh
+xrt2 rt1 rt2 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrt3 rt2 rt3 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrt4 rt3 rt4 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrt5 rt4 rt5 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrt6 rt5 half gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrt7 half rt7 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrt8 rt7 rt8 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrt9 rt8 rt9 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrt10 rt9 rt10 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrt11 rt10 rt11 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrt12 rt11 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=50
+
+* charge the ramp from the copied current
+xmrc ramp_feed ota_out vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 0.1 uA
+xmrw ramp hold ramp_feed vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts the ramp once the amplifier is released
+xcr ramp gnd sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pF, the ramp reaches half 67 us after it starts at tt
+xmrp ramp en_b third gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ presets the ramp to a third of vout while disabled
+
+* compare the ramp with half
+* Each half of the pair sits in its own well on its source, so the gain does not follow vin through
+* the body effect.
+xmpt1 source_half pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two branches of the core, 3 uA
+xmpt2 source_ramp pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twin of xmpt1
+xmph drain_half half source_half source_half sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ raises the sources so the ramp side stays saturated down to 0 V
+xmpr drain_ramp ramp source_ramp source_ramp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twin of xmph
+xrd1 source_half rd1 gnd sky130_fd_pr__res_high_po w=0.35 l=49 $ ten stripes of 49 um, about 500 kOhm, sets the injection gain
+xrd2 rd1 rd2 gnd sky130_fd_pr__res_high_po w=0.35 l=49
+xrd3 rd2 rd3 gnd sky130_fd_pr__res_high_po w=0.35 l=49
+xrd4 rd3 rd4 gnd sky130_fd_pr__res_high_po w=0.35 l=49
+xrd5 rd4 rd5 gnd sky130_fd_pr__res_high_po w=0.35 l=49
+xrd6 rd5 rd6 gnd sky130_fd_pr__res_high_po w=0.35 l=49
+xrd7 rd6 rd7 gnd sky130_fd_pr__res_high_po w=0.35 l=49
+xrd8 rd7 rd8 gnd sky130_fd_pr__res_high_po w=0.35 l=49
+xrd9 rd8 rd9 gnd sky130_fd_pr__res_high_po w=0.35 l=49
+xrd10 rd9 source_ramp gnd sky130_fd_pr__res_high_po w=0.35 l=49
+
+* rectify the difference and inject it
+* drain_ramp passes twice the current in the degeneration to xmqd while the ramp is below half,
+* and nothing once it is above, so the injection then stops exactly.
+xmns drain_half drain_half gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so its V_GS stays below the ramp side's source
+xmnt drain_ramp drain_half gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twin of xmns, subtracts the half side
+xmqd drain_ramp drain_ramp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ rectifier diode
+xmqo inject drain_ramp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twin of xmqd
+xmid inject inject vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units, short gate area so the injection starts quickly
+xmif fb inject vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven units, up to 5 uA into fb
+xmit third inject vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=33 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three times xmif, most of the injection bypasses the trim tree
+
+* hold the amplifier until the reference copy is up
+* The amplifier and the soft start wake from the same bias. Until top is within about 30 mV of vref
+* the amplifier's bias line is grounded, the OTA runs at four times its tail and the ramp waits,
+* so the injection already holds fb above vref when the amplifier first drives the pass gate.
+xmyp ready ota_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the diode side, half the tail at balance
+xmyn ready ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of the tail
+xmyd ready en_b gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears ready while disabled
+xmhp hold pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, 0.2 uA
+xmhn hold ready gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong against xmhp
+xmhd hold en_i vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets hold while disabled
+xmcl ib hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the whole of xmpo's kick
+xmbs ota_tail hold boost gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
+xmbt boost ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 3 uA more tail while holding
+
+* shut the soft start while disabled
+xmdo ota_out en_i vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the copy and the ramp off
+xmdi inject en_i vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the injection off
+
 * wire load estimates
 cw1 pgate gnd 5f
 cw2 ngate gnd 5f
@@ -46,4 +121,19 @@ cw10 su4 gnd 1f
 cw11 su5 gnd 1f
 cw12 su6 gnd 1f
 cw13 su7 gnd 1f
+cw14 ota_tail gnd 3f
+cw15 ota_diode gnd 3f
+cw16 ota_out gnd 10f
+cw17 top gnd 10f
+cw18 half gnd 5f
+cw19 ramp gnd 10f
+cw20 ramp_feed gnd 2f
+cw21 source_half gnd 5f
+cw22 source_ramp gnd 5f
+cw23 drain_half gnd 3f
+cw24 drain_ramp gnd 5f
+cw25 inject gnd 10f
+cw26 ready gnd 2f
+cw27 hold gnd 5f
+cw28 boost gnd 2f
 .ends

@@ -1,0 +1,12 @@
+crossing, ramp through a fixed level
+* expect crossing_us 60 0.1
+va a 0 pwl(0 0 10u 0 110u 1)
+vb b 0 0.6
+ra a 0 1k
+rb b 0 1k
+.control
+setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
+tran 0.05u 150u
+measure_crossing v(a) v(b) 10u 150u crossing_us
+.endc
+.end
