@@ -65,7 +65,7 @@ xmrp ramp en_b third gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 * the body effect.
 xmpt1 source_half pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two branches of the core, 3 uA
 xmpt2 source_ramp pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twin of xmpt1
-xmph drain_half half source_half source_half sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ raises the sources so the ramp side stays saturated down to 0 V
+xmph drain_half half source_half source_half sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrow, so the sources sit high enough for the ramp side to stay saturated down to 0 V
 xmpr drain_ramp ramp source_ramp source_ramp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twin of xmph
 xrd1 source_half rd1 gnd sky130_fd_pr__res_high_po w=0.35 l=49 $ ten stripes of 49 um, about 500 kOhm, sets the injection gain
 xrd2 rd1 rd2 gnd sky130_fd_pr__res_high_po w=0.35 l=49
@@ -81,22 +81,25 @@ xrd10 rd9 source_ramp gnd sky130_fd_pr__res_high_po w=0.35 l=49
 * rectify the difference and inject it
 * drain_ramp passes twice the current in the degeneration to xmqd while the ramp is below half,
 * and nothing once it is above, so the injection then stops exactly.
+* Three quarters of the injection go into third, which reaches the divider without a switch, because
+* the trim tree's four switches add up to 26 kOhm in series with fb at 2.1 V.
 xmns drain_half drain_half gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so its V_GS stays below the ramp side's source
 xmnt drain_ramp drain_half gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twin of xmns, subtracts the half side
 xmqd drain_ramp drain_ramp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ rectifier diode
 xmqo inject drain_ramp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twin of xmqd
-xmid inject inject vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units, short gate area so the injection starts quickly
-xmif fb inject vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven units, up to 5 uA into fb
+xmid inject inject vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units, little gate area, so the injection starts quickly
+xmif fb inject vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven units, up to about 6 uA into fb
 xmit third inject vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=33 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three times xmif, most of the injection bypasses the trim tree
 
 * hold the amplifier until the reference copy is up
-* The amplifier and the soft start wake from the same bias. Until top is within about 30 mV of vref
-* the amplifier's bias line is grounded, the OTA runs at four times its tail and the ramp waits,
-* so the injection already holds fb above vref when the amplifier first drives the pass gate.
+* The amplifier and the soft start wake from the same bias. Until top reaches vref, which the OTA
+* signals when its diode side carries a quarter of its normal tail, the amplifier's bias line is
+* grounded, the OTA runs at four times its tail and the ramp waits. The injection then already holds
+* fb above vref when the amplifier first drives the pass gate.
 xmyp ready ota_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the diode side, half the tail at balance
 xmyn ready ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of the tail
 xmyd ready en_b gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears ready while disabled
-xmhp hold pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, 0.2 uA
+xmhp hold pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, 0.13 uA
 xmhn hold ready gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong against xmhp
 xmhd hold en_i vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets hold while disabled
 xmcl ib hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the whole of xmpo's kick
