@@ -19,7 +19,7 @@ resr esr_node 0 0.1
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
-save v(xdut.pg) v(vin) v(vout) i(vin)
+save v(xdut.pg) v(xdut.xpass.vw) v(vin) v(vout) i(vin)
 
 * Both runs go before the first script call, because a sourced script leaves its own
 * empty circuit behind.
@@ -27,13 +27,19 @@ tran 0.01u 30u
 set gate_plot = $curplot
 tran 2u 25m
 
+* Within a threshold of dropout the well floats, and the gate charge that MPU moves
+* pulls it below vin. The gate then reaches vin only once vout has fallen far enough
+* for the well selector to conduct.
+let gate_gap = v(vin) - v(xdut.pg)
+measure_delay gate_gap 0.01 fall 10u 1e3 gate_at_vin_ms
+
 * discharge and the disabled supply current
 measure_delay v(vout) 0.1 fall 10u 1e3 discharge_ms
 measure_average i(vin) 24m 25m -1e6 disabled_current_ua v(vout) 0 0.1
 
-* gate release, from the fine run
+* gate release to the well, from the fine run
 setplot $gate_plot
-let gate_gap = v(vin) - v(xdut.pg)
-measure_delay gate_gap 0.01 fall 10u 1e6 gate_off_us
+let gate_well_gap = v(xdut.xpass.vw) - v(xdut.pg)
+measure_delay gate_well_gap 0.01 fall 10u 1e6 gate_off_us
 .endc
 .end

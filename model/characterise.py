@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from measure import MeasureError, coded_values, error_pct, largest_difference_uv, read_waveform, undershoot_mv  # noqa: E402
+from measure import MeasureError, coded_values, error_pct, largest_difference_uv, read_waveform, recovered_fallbacks, undershoot_mv  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 SOURCES = [ROOT / "model" / "kontra_rail.sv", ROOT / "model" / "kontra_rail_tb.sv"]
@@ -66,9 +66,12 @@ def simulate(corner, deck, extra=None):
     result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
     output = result.stdout + result.stderr
     (folder / f"{deck}.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b|failed", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{deck}: ngspice exited with {result.returncode}: {'; '.join(errors[:3])}")
+    if result.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exited with {result.returncode}")
+    try:
+        recovered_fallbacks(result.stdout, result.stderr)
+    except MeasureError as error:
+        raise BenchError(f"{deck}: {error}")
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)

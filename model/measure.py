@@ -1,6 +1,7 @@
 """kontra-rail model figures"""
 
 import math
+import re
 
 
 class MeasureError(Exception):
@@ -140,3 +141,28 @@ def coded_values(text, word, name, count=16):
     if sorted(found) != list(range(count)):
         raise MeasureError(f"read code indices {sorted(found)}, expected 0 to {count - 1}")
     return [found[index] for index in range(count)]
+
+
+def recovered_fallbacks(stdout, stderr):
+    """Count operating points that converged only on a later stepping method; refuse any failure.
+
+    A stepping failure counts as recovered only when a later method of the same point completes.
+    """
+    for line in stdout.splitlines():
+        if re.search(r"\berror\b|failed|aborted|timestep too small", line, re.I):
+            raise MeasureError(f"simulation failed: {line.strip()}")
+    standing, recovered = [], 0
+    for line in stderr.splitlines():
+        if re.search(r"starting dynamic gmin stepping", line, re.I) and standing:
+            break
+        if re.search(r"stepping failed", line, re.I):
+            standing.append(line.strip())
+        elif re.search(r"stepping completed", line, re.I):
+            recovered += 1 if standing else 0
+            standing = []
+        elif re.search(r"\berror\b|failed|aborted|timestep too small", line, re.I):
+            raise MeasureError(f"simulation failed: {line.strip()}")
+    if standing:
+        raise MeasureError(f"simulation failed: {'; '.join(standing)}")
+    return recovered
+

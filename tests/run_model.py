@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tests"))
-from measure import MeasureError, average, coded_values, error_pct, largest_difference_uv, level_at, read_waveform, undershoot_mv  # noqa: E402
+from measure import MeasureError, average, coded_values, error_pct, largest_difference_uv, level_at, read_waveform, recovered_fallbacks, undershoot_mv  # noqa: E402
 from run_measures import KNOWN_MISSES  # noqa: E402
 
 SOURCES = [ROOT / "model" / "kontra_rail.sv", ROOT / "model" / "kontra_rail_tb.sv"]
@@ -99,6 +99,16 @@ def measurement_cases(folder):
             word, name = read[0] if read else ("output", "offset_uv")
             values = coded_values(strip_comments(path, folder).read_text(), word, name)
             return values[int(expected[0].split("_")[1])] if expected != ["refused"] else values[0]
+        yield path.stem, judge(path.stem, expected, compute)
+
+    for path in sorted(CASES.glob("model_log_*.txt")):
+        expected = expectations(path)
+
+        def compute(path=path):
+            lines = strip_comments(path, folder).read_text().splitlines()
+            stdout = "".join(line[4:] + "\n" for line in lines if line.startswith("out "))
+            stderr = "".join(line[4:] + "\n" for line in lines if line.startswith("err "))
+            return recovered_fallbacks(stdout, stderr)
         yield path.stem, judge(path.stem, expected, compute)
 
     for number, line in enumerate((CASES / "model_comparisons.txt").read_text().splitlines(), 1):
