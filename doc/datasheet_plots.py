@@ -339,18 +339,18 @@ def plot_startup(pyplot, table):
         rising = rising[0]
         time_us = [(value - rising) * 1e6 for value in waves.vector("time")]
         inrush = figure(figures, "inrush_ma", run)[0]
-        limit = figure(figures, "current_limit_ma", run)[0]
+        softstart = figure(figures, "softstart_us", run)[0]
         colour = COLOURS[run.corner]
         upper.plot(time_us, waves.vector("v(vout_open)"), color=colour, linewidth=1, label=label(run, table))
         lower.plot(time_us, [value * 1e3 for value in waves.vector("i(vsense_open)")], color=colour, linewidth=1,
-                   label=f"peak {inrush:.0f} mA, limit {limit:.0f} mA")
+                   label=f"peak {inrush:.1f} mA, soft start {softstart:.0f} us")
     upper.set_ylabel("vout (V)", fontsize=9)
     upper.set_title("Start-up after enable, no load", fontsize=9)
     upper.legend(fontsize=7, loc="lower right")
     lower.set_ylabel("input current (mA)", fontsize=9)
     lower.set_xlabel("time after enable (us)", fontsize=9)
     lower.legend(fontsize=7, loc="upper right")
-    lower.set_xlim(-5, 100)
+    lower.set_xlim(-5, 120)
     save(pyplot, canvas, "curve_startup.png", runs)
 
 

@@ -5,6 +5,8 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
 
 The layout and model plan was reviewed the same way once every row held on the schematic (LR1 to LR5). Its results come from ``signoff run`` on ``signoff/kontra_rail.toml`` and ``signoff/error_amp.toml``, and from ``signoff sim`` on the first, with the error amplifier drawn, extracted and given RL's edge capacitance, and the other blocks as schematic.
 
+The regulator was then reviewed as built (LF1 to LF6), and the plan for its behaviour at the pins and rails before that part was built (PR1 to PR4). Their results come from one ``signoff run signoff/kontra_rail.toml`` on the circuit with the soft start, the pull-downs, the Gray-coded trim tree and the switched pass well, with the error amplifier extracted and the other blocks as schematic. The review of the plan for the whole macro (MR1 to MR3) waits for the macro, and its three cases stand in ``signoff/pending``.
+
 Faults in the plan
 ------------------
 
@@ -209,5 +211,77 @@ Cases from the review of the layout and model plan
    * - LR5
      - Inrush and static load regulation were not reported.
      - The datasheet would understate both
-     - ``startup`` prints inrush_ma, the peak current from vin after enable with no load, and ``load_step`` prints load_regulation_mv. Both are figures without rows, and the datasheet states both in its electrical characteristics and application notes.
-     - The inrush is 126 mA at tt, 43 mA at the slow corner and 132 mA at the fast one, and 189 mA at ss with 3.6 V. On the schematic before the amplifier was drawn, the peak at tt was a spike that stayed above 60 mA for about 0.5 us, read at the bench's 0.05 us step. load_regulation_mv is 8.1 to 13.8 mV and equals undershoot_mv at every corner, so the undershoot row measures the static drop and no dip below it.
+     - ``startup`` prints inrush_ma, the peak current from vin after enable with no load, and ``load_step`` prints load_regulation_mv. Both were figures without rows, and the datasheet states both in its electrical characteristics and application notes. With the soft start, the input current above the load is held by the project row startup_input_current (LF6).
+     - Before the soft start (LF6 below), the inrush was 126 mA at tt, 43 mA at the slow corner and 132 mA at the fast one, and 189 mA at ss with 3.6 V. On the schematic before the amplifier was drawn, the peak at tt was a spike that stayed above 60 mA for about 0.5 us, read at the bench's 0.05 us step. load_regulation_mv is 8.1 to 13.8 mV (8.1 to 13.6 mV in the run of LF3 to LF6) and equals undershoot_mv at every corner, so the undershoot row measures the static drop and no dip below it.
+
+Cases from the review of the signed-off regulator
+-------------------------------------------------
+
+Once every row held on the extracted amplifier, the regulator was reviewed as built, with short decks of its own at tt on the extracted amplifier. LF1 to LF6 are the serious findings. LF1, LF2 and the model's half of LF3 belong to the model and stand open in ``signoff/pending`` (rows review_LF1, review_LF2 and review_LF3_model). The results below come from one ``signoff run signoff/kontra_rail.toml`` over the seven corners, on the extracted error amplifier with the control, bias, pass stage and divider as schematics. A figure in the last column is printed by the bench it names. Where a row is named, it is judged by ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 12 24 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - LF3
+     - With en and the trim pins open (10 GOhm to gnd) and vin rising in 100 us, the input PMOS gates coupled en up to 2.09 V at tt, and the regulator turned on and regulated at 1.80 V.
+     - An open pin turns the part on
+     - A stack of twelve 0.42 um by 20 um thick-oxide NMOS from each pin to gnd, gates at vin, so it needs no bias, and a 12 um by 12 um MIM capacitor on each pin, which holds it down while vin is still below the stack's threshold (``doc/failures/control-open-pin-coupling.md``).
+     - ``floating`` at every corner, 100 us and 10 ms ramps: the output's highest level is 3.9 uV to 83 uV (row floating_output, at most 0.1 V), and the open pins peak at 0.06 V to 0.21 V. ``pins`` prints each pin's current with the pin at vin: 0.08 uA to 0.79 uA at 2.1 V and 3.6 V, -40 C and 85 C (row pin_current, at most 1 uA). The planted fault ``tests/faults/en_pull_down_missing.patch`` leaves out en's stack and capacitor, and the faults check catches it on floating_output at 1.814 V (fast_low), 7 of 14 points outside.
+   * - LF4
+     - vin falling from 3.3 V to 0 in 10 us at 1 mA, enabled: 325 mA flowed from vout back out of vin through MP and its forward-biased drain-to-well junction.
+     - Reverse current and substrate injection at every power-down
+     - MP, MD and MPU in an n-well held at the higher of vin and vout by the cross-coupled MWI and MWO, with MPU's source on the well, and MD moved from the amplifier into the pass stage. MRB (well to pg, gate on vin) and a detector that compares vin with vout through matched thresholds (MRD, 1 MOhm, MRS) turn MP off once vin falls below vout. MWT, a weak replica of MP, ties the well to vin while MP conducts, since neither selector device conducts near dropout (``doc/failures/pass_stage-reverse-block.md``, ``doc/failures/pass_stage-floating-well-gain.md``).
+     - ``reverse`` at every corner: the collapse draws at most 5.1 uA to 6.2 uA out of vin (row reverse_peak, at most 1000 uA). With vout held at 1.8 V, the current out of vin is at most 619 nA (vin at 0, fast corner; 99.8 nA at tt), which is MP's channel leakage with 1.8 V across it and V_SG at zero (row reverse_held, at most 1000 nA). ``dropout`` puts the well 0.03 mV to 0.31 mV below vin at 2.1 V and 10 mA, with the output still at least 1.7847 V.
+   * - LF5
+     - Code 0 to -1 at tt, 1 mA, with trim2..0 arriving 200 ns before trim3: the binary tree passed through code +7 and the output rose 19.2 mV where it should fall 9 mV.
+     - A one-code trim write can over-volt the core
+     - The tree's leaves in Gray order, pins = Gray(code + 8) XOR 1100, so adjacent codes differ in one pin and open pins still select code 0. Written by ``ip/divider.py``, with every trim deck and the model's code map re-coded.
+     - ``trim_skew`` at every corner, 1 mA, every one-code step in both directions with each changing pin up to 1 us after the first: the output leaves the two codes' levels by 0.003 mV to 0.364 mV (row trim_excursion, at most 2 mV). On a scratch copy with the binary tree, the same bench read 36.7 mV at tt.
+   * - LF6
+     - Enable with no load drew a spike of 126 mA at tt and 189 mA at ss, 3.6 V, -40 C, then the current limit (37 to 79 mA) for 25 to 60 us.
+     - The input supply droops at every enable
+     - A soft start in the bias block (PR1 and PR2 below): a ramp that injects current into fb and third while it lies below half of vref, and holds the amplifier's bias line until its own copy of vref is up, so the pass gate is released without a spike.
+     - ``startup`` at every corner, unloaded and at 10 mA: the input current above the load peaks at 20.3 mA to 35.2 mA, 28.0 mA at tt (row startup_input_current, at most 40 mA). The output reaches its 2 % band 56.4 us to 94.6 us after enable (stretch row startup, at most 100 us), with at most 0.32 mV of overshoot. The current limit with the output shorted is unchanged, 37.4 mA to 79.5 mA.
+
+The review's lesser findings include the falling edge of en and the current drawn while disabled, which no bench ran. ``disable`` now runs them, unloaded, at every corner. The pass gate reaches the well 0.31 us to 0.79 us after en falls. The output is discharged to 0.1 V in 13.1 ms to 17.5 ms. The supply current while disabled is 0.9 nA to 7.3 nA, 1.6 nA at tt (rows disabled_current_typical, at most 0.1 uA at tt, and disabled_current, at most 1 uA). At 2.1 V in the well floats once the gate has drawn charge from it, and pg reaches vin itself only 1.1 ms (fast_low) to 2.9 ms (slow) after en falls, when vout has fallen far enough for the selector to conduct. At 3.3 V and 3.6 V it takes 0.3 us to 0.5 us. The MP channel is off in both cases, since pg sits at the well. The README's trim range now gives the measured -3.84 % to +3.62 %.
+
+Cases from the review of the plan for the pins and rails
+--------------------------------------------------------
+
+The plan's section on behaviour at the pins and rails was reviewed before any of it was built, by reading the plan and the built circuit and by short runs of the plan's sketches at tt, slow and fast with the extracted amplifier. Its results come from the same run as the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 12 24 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - PR1
+     - A soft start that ramps vref cuts off the NMOS pair until the ramp reaches 0.45 V to 0.75 V. The output then lags by up to 1.16 V, and when the pair wakes it drives MCS to its cap: 61 mA at tt, 76 mA at fast.
+     - Breaks the 40 mA input current row
+     - vref is never ramped. A degenerated PMOS pair compares the ramp with half of vref, and while the ramp lies below, the rectified difference is mirrored into fb (11 units) and third (33 units), so the amplifier holds fb at vref while vout climbs. Most of the current goes into third, which reaches the divider without a trim switch (``doc/failures/bias-softstart-trim-tree.md``). Once the ramp passes half of vref the pair's current leaves the injection, which is then off.
+     - ``startup``, unloaded and at 10 mA at every corner: 20.3 mA to 35.2 mA above the load (row startup_input_current). The output's lag behind a ramp, which the plan named, is not printed, because no voltage ramp is held against the output here; the input current row judges the lag's consequence. In DC runs with the ramp forced and the output at 0 V, fb reaches vref once the ramp is 20 mV to 46 mV up over the seven corners, so the amplifier sees no step at enable (``doc/failures/bias-softstart-pair-headroom.md``).
+   * - PR2
+     - A ramp timed by the bias current spreads 2.36 to 1 over the corners, so no nominal time meets both the 40 mA row and the 100 us start-up row.
+     - No corner-proof nominal
+     - An OTA copies vref onto a 600 kOhm res_high_po resistor, and a 10:1 mirror of that current charges an 11 pF MIM capacitor, preset to third while disabled so that a restart begins at the output's present level. The OTA has a 0.5 pF Miller capacitor (``doc/failures/bias-softstart-copy-ringing.md``), and the amplifier is held until the copy is up (``doc/failures/bias-softstart-enable-order.md``).
+     - ``startup`` prints softstart_us, from enable until the ramp passes half of vref: 49.9 us (slow_passives_low) to 91.7 us (fast_passives_high), 68.1 us at tt, a spread of 1.84 to 1. ``enable_pulse`` at tt, 10 mA: after a 5 us low pulse on en the output, at 1.745 V when en returns, falls 27.4 mV further to 1.717 V and is back in its 2 % band 3.5 us after the return; a dip of vin to 1.0 V with en tied to vin adds no further fall (row enable_pulse_fall, at most 35 mV).
+   * - PR3
+     - With MPU's source on pg, vout held at 1.8 V and vin at 0 V or 1.0 V, MPU leaked 11 to 15 uA out of vin and pg sagged toward turning MP on backwards.
+     - Breaks the 1 uA held-output row
+     - MPU's source on the well, so it pulls pg to the well while disabled and is off while enabled.
+     - ``reverse`` at every corner, vout held at 1.8 V, vin at 0 and 1.0 V, enabled and disabled: disabled at 1.0 V the current out of vin is 0.11 nA at tt and 0.16 nA at slow, and at fast 0.4 nA flows the other way, into vin. The largest of the four cases is 619 nA, the vin at 0 case of LF4 above (row reverse_held).
+   * - PR4
+     - A trim latch, held while en is high, would read one code in every trim deck that changes the pins with alter and op, and an undefined state at an operating point.
+     - Breaks trim_step_min, trimmed_error and model_trim
+     - No latch. The Gray-ordered tree of LF5 makes every one-code write safe, and the datasheet states that a multi-pin write passes through the codes between.
+     - The trim rows hold on the Gray tree at every corner: steps 0.464 % to 0.533 % (trim_step_min and trim_step_max), the trimmed output within 4.60 mV of 1.8 V over 40 mismatch draws at tt, slow and fast (trimmed_error, at most 6.3 mV), and the model within 4.1 uV to 77.1 uV of the transistors at the 16 codes (model_trim, at most 900 uV). ``trim_skew`` gives the excursion of LF5.

@@ -4,33 +4,40 @@ kontra-rail is a 1.8 V, 10 mA low-dropout regulator for a microcontroller core d
 
 The error amplifier has two stages. An NMOS pair with cascodes drives a PMOS mirror, and the first-stage gain is set by a res_high_po resistor (RL) against a replica of the d2 level, so it follows a ratio of two resistors over corner and temperature. A native NMOS diode shifts d2 down into the common-source driver MCS, which works into MD, one finger of the pass device. The pass current is therefore 300 times the driver current. There is no Miller capacitor, because the output capacitor sets the dominant pole at every load.
 
+Around that loop, the bias block holds a soft start that charges the output in about 70 us from the level where it stands, the pass stage keeps its n-well at the higher of vin and vout and turns the pass device off when vin falls below vout, and every input pin has a pull-down that needs no bias, so open pins keep the part off at trim code 0.
+
 ## Features
 
 - 1.8 V at 0 mA to 10 mA from a 2.1 V to 3.6 V input
 - Regulation with 300 mV of headroom at 10 mA
-- 29.5 uA quiescent current at 3.3 V in (tt)
+- 41.0 uA quiescent current at 3.3 V in, 1.6 nA while disabled (tt)
 - Stable with 1 uF and 10 mOhm to 0.3 Ohm of ESR, at least 80 deg of phase margin from 10 uA to 10 mA
 - At least 47.8 dB of supply rejection at 10 kHz
-- 4-bit trim of the output from -3.8 % to +3.6 % in steps of about 0.5 %
-- Enable input that pulls the pass gate to vin and discharges the output while low
+- Soft start: at most 35.2 mA above the load while the output charges, with no spike at enable
+- 4-bit trim of the output from -3.8 % to +3.6 % in steps of about 0.5 %, Gray-coded so that a one-code write changes one pin
+- Open en and trim pins held low by pull-downs that need no bias, so an unconnected part stays off at code 0
+- Reverse blocking when vin falls below vout: at most 6.2 uA out of vin while vin collapses under a charged output
+- Enable input that pulls the pass gate to its well and discharges the output while low
 - Only 5 V devices, so no device sees more than its rating at 3.6 V
 - A real-number SystemVerilog model, characterised from the transistors at each corner, for Icarus Verilog and Verilator
 
 ## Block diagram
 
 ```
- vin ──┬──────────────┬──────────────────────────┬──────────────────────┐
-       │              │                          │                      │
- en ──►┌─────────┐en_i┌──────┐ ib ┌───────────────────────┐ pg ┌────────────┐
-trim ─►│ control ├───►│ bias ├───►│ error_amp (drawn)     ├───►│ pass_stage ├──► vout
- [3:0] └────┬────┘    └──────┘    │ cascoded NMOS pair    │    │ MP MPU MDIS│    1 uF
-            │ t, t_b         vref►│ native level shifter  │    └────────────┘    + ESR
-            │                  fb►│ driver MCS, replica MD│                      │
-            │                  ▲  └───────────────────────┘                      │
-            │            ┌─────┴──────────────────┐                              │
-            └───────────►│ divider and trim tree  │◄─────────────────────────────┘
-                         └────────────────────────┘
+ vin ──┬──────────────┬────────────────────────────┬────────────────────────┐
+       │              │                            │                        │
+ en ──►┌─────────┐en_i┌────────────┐ ib ┌──────────────────────┐ pg ┌───────────────┐
+trim ─►│ control ├───►│ bias       ├───►│ error_amp (drawn)    ├───►│ pass_stage    ├──► vout
+ [3:0] │pull-    │    │ soft start │    │ cascoded NMOS pair   │    │ MP, MD        │    1 uF
+       │downs    │    └──┬──────┬──┘    │ native level shifter │    │ well selector │    + ESR
+       └────┬────┘       │fb    │third  │ driver MCS           │    │ reverse block │      │
+            │ t, t_b     ▼      ▼  vref►└──────────────────────┘    │ MPU, MDIS     │      │
+            │      ┌─────────────────────────┐ fb ▲                 └───────────────┘      │
+            └─────►│ divider, Gray trim tree ├────┘                                        │
+                   └─────────────────────────┘◄──────────────────────────────────────────┘
 ```
+
+While its ramp lies below half of vref, the soft start in the bias block injects current into fb and into third, a node of the divider a third of the way up from gnd.
 
 ## Pins
 
@@ -40,10 +47,25 @@ trim ─►│ control ├───►│ bias ├───►│ error_amp (dra
 | gnd | ground | |
 | vout | output | 1.8 V, 0 mA to 10 mA, with the 1 uF external capacitor |
 | vref | input | 1.2 V reference, a gate input only |
-| en | input | Enable, active high, VIH 1.2 V, VIL 0.4 V, tolerant to vin |
-| trim3..trim0 | input | Output trim in two's complement, about 0.5 % of vout a step, code 0 nominal, same levels as en |
+| en | input | Enable, active high, VIH 1.2 V, VIL 0.4 V, tolerant to vin. Pulled down inside, so an open pin reads low |
+| trim3..trim0 | input | Output trim, about 0.5 % of vout a code, Gray-coded as in the table below, with the levels and pull-down of en. Open pins select code 0 |
 
 The top cell is `kontra_rail vin gnd vout vref en trim3 trim2 trim1 trim0` in `ip/kontra_rail.spice`.
+
+Each of en and trim3..trim0 has a stack of twelve 0.42 um by 20 um NMOS to gnd with their gates at vin, and a 0.3 pF MIM capacitor to gnd. The stack conducts whenever vin is up, enabled or not, and the capacitor holds an open pin down while vin is still below the stack's threshold. A pin held at vin draws 0.08 uA to 0.79 uA (pins bench, 2.1 V and 3.6 V in, -40 C and 85 C, every corner), 0.10 uA to 0.69 uA at tt. With en and every trim pin open (10 GOhm to gnd) and vin ramping from 0 in 100 us or in 10 ms, the open pins rise to at most 0.21 V and the output stays below 83 uV (floating bench, every corner).
+
+| Code | trim3 trim2 trim1 trim0 | Code | trim3 trim2 trim1 trim0 |
+|---|---|---|---|
+| -8 | 1 1 0 0 | 0 | 0 0 0 0 |
+| -7 | 1 1 0 1 | +1 | 0 0 0 1 |
+| -6 | 1 1 1 1 | +2 | 0 0 1 1 |
+| -5 | 1 1 1 0 | +3 | 0 0 1 0 |
+| -4 | 1 0 1 0 | +4 | 0 1 1 0 |
+| -3 | 1 0 1 1 | +5 | 0 1 1 1 |
+| -2 | 1 0 0 1 | +6 | 0 1 0 1 |
+| -1 | 1 0 0 0 | +7 | 0 1 0 0 |
+
+The pins are Gray(code + 8) XOR 1100, with Gray(u) = u XOR (u >> 1). Each code differs from its neighbours in one pin, so a one-code step needs no timing between pins. The pins are read all the time, with no latch.
 
 ## Recommended operating conditions
 
@@ -58,11 +80,11 @@ The top cell is `kontra_rail vin gnd vout vref en trim3 trim2 trim1 trim0` in `i
 | en and trim high level | 1.2 | | vin | V |
 | en and trim low level | 0 | | 0.4 | V |
 
-Every bench feeds vref through 10 kOhm and the digital pins through 1 kOhm. Only a 1.2 V reference and exactly 1 uF of output capacitance were simulated.
+Every bench feeds vref through 10 kOhm and the digital pins through 1 kOhm, except the floating bench, which leaves en and trim open. Only a 1.2 V reference and exactly 1 uF of output capacitance were simulated.
 
 ## Electrical characteristics
 
-Every figure in this section comes from `signoff run signoff/kontra_rail.toml`, extracted error amplifier. In that run the error amplifier is Magic's extraction of its drawn layout with RL's edge capacitance added, and the control, bias, pass stage and divider are schematics with estimated wire loads. Min and max are taken over the seven corners below and the conditions that each row names, and typical is the tt corner. A row's own input voltage or temperature replaces the corner's. The Bench column names the testbench in `benches/` that printed the figure. Mismatch was simulated only for the output before trim (40 draws with fixed seeds at tt, slow and fast), so every other figure is for matched devices.
+Every figure in this section comes from one `signoff run signoff/kontra_rail.toml`, which ended in SIGNOFF PASS. In that run the error amplifier is Magic's extraction of its drawn layout with RL's edge capacitance added, and the control, bias, pass stage and divider are schematics with estimated wire loads. Min and max are taken over the seven corners below and the conditions that each row names, and typical is the tt corner. A row's own input voltage or temperature replaces the corner's. The Bench column names the testbench in `benches/` that printed the figure. Mismatch was simulated only for the output before and after trim (40 draws with fixed seeds at tt, slow and fast), so every other figure is for matched devices. Limits marked (project) are the project's own rows, which the same run judges beside the specification's.
 
 | Corner | Process | Input | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -74,38 +96,50 @@ Every figure in this section comes from `signoff run signoff/kontra_rail.toml`, 
 | slow_passives_low | ss | 2.1 V | -40 C | low |
 | fast_passives_high | ff | 3.6 V | 85 C | high |
 
-| Parameter | Conditions | Min | Typ | Max | Specification limit | Unit | Bench |
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Bench |
 |---|---|---|---|---|---|---|---|
-| Output voltage | 1 mA, trim code 0 | 1.7957 | 1.8020 | 1.8045 | 1.782 to 1.818 at tt, 1.76 to 1.84 | V | function |
-| Output before trim | 2.1 V in, 1 mA, 40 mismatch draws, tt, slow and fast only | 1.7885 | 1.7904 to 1.8018 | 1.8028 | 1.76 to 1.84 | V | accuracy |
+| Output voltage | 1 mA, trim code 0 | 1.7956 | 1.8019 | 1.8044 | 1.782 to 1.818 at tt, 1.76 to 1.84 | V | function |
+| Output before trim | 2.1 V in, 1 mA, 40 mismatch draws, tt, slow and fast only | 1.7885 | 1.7903 to 1.8023 | 1.8033 | 1.76 to 1.84 | V | accuracy |
 | Output at the bottom of the input range | 2.1 V in, 10 mA, -40 C and 85 C | 1.7847 | 1.7878 to 1.7895 | 1.7905 | at least 1.764 | V | dropout |
-| Line regulation | 2.1 V to 3.6 V in, 1 mA | 3.85 | 4.04 | 4.34 | | mV/V | function |
-| Load regulation | 0.1 mA to 10 mA | 8.08 | 9.67 | 13.77 | | mV | load_step |
-| Undershoot | 0.1 mA to 10 mA in 1 us, 0.3 Ohm ESR | 8.08 | 9.67 | 13.77 | at most 40 | mV | load_step |
-| Phase margin | 10 uA to 10 mA, 10 mOhm and 0.3 Ohm ESR, -40 C and 85 C | 80.3 | 81.4 to 126.2 | 126.2 | at least 50 | deg | loop |
-| Supply rejection at 10 kHz | 3.3 V in, 10 mA | 47.8 | 48.7 | 49.6 | at least 40 | dB | psrr |
-| Supply rejection at 100 kHz | 3.3 V in, 10 mA | 43.7 | 44.9 | 46.2 | at least 30 (stretch) | dB | psrr |
-| Quiescent current | 3.3 V in, no load, enabled, tt only | | 29.5 | | at most 80 | uA | iq |
-| Start-up time | enable to within 2 % of the final output, no load and 1 mA | 25.0 | 31.7 to 31.8 | 59.2 | at most 100 (stretch) | us | startup |
-| Start-up overshoot | no load and 1 mA | 0 | 0.001 to 0.121 | 0.174 | | mV | startup |
-| Bias start-up | enable to bias current within 10 % | 0.66 | 0.78 | 1.52 | at most 20 | us | startup |
+| Line regulation | 2.1 V to 3.6 V in, 1 mA | 3.76 | 3.99 | 4.32 | | mV/V | function |
+| Load regulation | 0.1 mA to 10 mA | 8.08 | 9.67 | 13.61 | | mV | load_step |
+| Undershoot | 0.1 mA to 10 mA in 1 us, 0.3 Ohm ESR | 8.08 | 9.67 | 13.61 | at most 40 | mV | load_step |
+| Phase margin | 10 uA to 10 mA, 10 mOhm and 0.3 Ohm ESR, -40 C and 85 C | 80.0 | 81.1 to 125.7 | 125.7 | at least 50 | deg | loop |
+| Supply rejection at 10 kHz | 3.3 V in, 10 mA | 47.8 | 48.6 | 49.6 | at least 40 | dB | psrr |
+| Supply rejection at 100 kHz | 3.3 V in, 10 mA | 41.4 | 42.6 | 44.0 | at least 30 (stretch) | dB | psrr |
+| Quiescent current | 3.3 V in, no load, enabled, tt only | | 41.0 | | at most 80 | uA | iq |
+| Supply current while disabled | en low, output discharged, no load | 0.0009 | 0.0016 | 0.0073 | at most 0.1 at tt (project), 1 (project) | uA | disable |
+| Start-up time | enable to within 2 % of the final output, no load and 10 mA | 56.4 | 69.1 to 69.8 | 94.6 | at most 100 (stretch) | us | startup |
+| Soft-start time | enable until the ramp passes half of vref, no load and 10 mA | 49.9 | 68.1 | 91.7 | | us | startup |
+| Input current during start-up | above the load, no load and 10 mA, the enable edge included | 20.3 | 28.0 | 35.2 | at most 40 (project) | mA | startup |
+| Start-up overshoot | no load and 10 mA | 0.006 | 0.012 to 0.190 | 0.316 | | mV | startup |
+| Bias start-up | enable to bias current within 10 % | 0.74 | 0.88 | 1.63 | at most 20 | us | startup |
+| Further fall after a 5 us low pulse on en | 10 mA, below the output when en returns, tt only | | 27.4 | | at most 35 (project) | mV | enable_pulse |
+| Further fall after a dip of vin to 1.0 V | en tied to vin, 10 mA, tt only | | 0 | | at most 35 (project) | mV | enable_pulse |
+| Pass gate off after en falls | pg within 10 mV of the pass well, no load | 0.31 | 0.39 | 0.79 | | us | disable |
+| Output discharge | from en falling to the output at 0.1 V, no load | 13.1 | 15.0 | 17.5 | | ms | disable |
 | Current limit | vout shorted to gnd | 37.4 | 62.6 | 79.5 | | mA | startup |
-| Peak input current | after enable, no load | 43.2 | 126.4 | 189.1 | | mA | startup |
-| Trim step | between adjacent codes from -8 to +7, 1 mA | 0.463 | 0.464 to 0.533 | 0.533 | 0.3 to 0.7 | % | trim |
-| Output after trim | 2.1 V in, 1 mA, 40 mismatch draws, the code nearest 1.8 V, tt, slow and fast only | 0.04 | 0.04 to 4.53 | 4.53 | at most 6.3 (project) | mV | trim_search |
-| Output change at trim code -8 | against code 0, 1 mA | -3.841 | -3.840 | -3.836 | | % | trim |
-| Output change at trim code +7 | against code 0, 1 mA | 3.616 | 3.621 | 3.623 | | % | trim |
+| Trim step | between adjacent codes from -8 to +7, 1 mA | 0.464 | 0.465 to 0.533 | 0.533 | 0.3 to 0.7 | % | trim |
+| Output after trim | 2.1 V in, 1 mA, 40 mismatch draws, the code nearest 1.8 V, tt, slow and fast only | 0.001 | 0.08 to 4.23 | 4.60 | at most 6.3 (project) | mV | trim_search |
+| Output change at trim code -8 | against code 0, 1 mA | -3.848 | -3.844 | -3.839 | | % | trim |
+| Output change at trim code +7 | against code 0, 1 mA | 3.612 | 3.622 | 3.623 | | % | trim |
+| Excursion on a one-code trim step | outside the two codes' levels, changing pins up to 1 us apart, 1 mA | 0.003 | 0.331 | 0.364 | at most 2 (project) | mV | trim_skew |
 | Systematic input offset | fb less vref, 1 mA, 2.1 V and 3.6 V in | -2.88 | -2.13 to 1.91 | 2.97 | -5 to 5 | mV | balance |
-| Output after a slow supply ramp | 10 ms ramp from 0 V, en tied to vin, no load | 1.8031 | 1.8108 | 1.8156 | 1.76 to 1.84 | V | ramp |
+| Output after a slow supply ramp | 10 ms ramp from 0 V, en tied to vin, no load | 1.8030 | 1.8108 | 1.8159 | 1.76 to 1.84 | V | ramp |
 | Bias settling after the ramp | bias current within 10 % after the ramp ends | 0 | 0 | 0 | at most 20 | us | ramp |
+| Output with en and trim open | 10 GOhm to gnd, vin ramping from 0 in 100 us and in 10 ms | 0.004 | 0.009 to 0.010 | 0.083 | at most 100 (project) | mV | floating |
+| Pin current | en or one trim pin held at vin, 2.1 V and 3.6 V in, -40 C and 85 C | 0.081 | 0.096 to 0.688 | 0.794 | at most 1 (project) | uA | pins |
+| Current out of vin during a supply collapse | vin from 3.3 V to 0 in 10 us through 0.1 Ohm, 1 mA, enabled | 5.07 | 5.57 | 6.22 | at most 1000 (project) | uA | reverse |
+| Current out of vin with the output held | vout at 1.8 V, vin at 0 V and 1.0 V, enabled and disabled | 0 | 0 to 99.8 | 619 | at most 1000 (project) | nA | reverse |
+| Pass well below vin | 2.1 V in, 10 mA, -40 C and 85 C | 0.03 | 0.03 to 0.30 | 0.31 | | mV | dropout |
 | Buffered en and trim, true outputs, inputs at 1.2 V | 2.1 V and 3.6 V in, -40 C and 85 C, share of vin | 1.000 | 1.000 | 1.000 | at least 0.9 | | pins |
 | Buffered en and trim, complements, inputs at 1.2 V | as above | 7.9e-10 | | 6.5e-9 | -0.05 to 0.1 | | pins |
 | Buffered en and trim, true outputs, inputs at 0.4 V | as above | 2.5e-9 | | 2.0e-8 | -0.05 to 0.1 | | pins |
 | Buffered en and trim, complements, inputs at 0.4 V | as above | 1.000 | 1.000 | 1.000 | at least 0.9 | | pins |
 
-The output after trim is the distance from 1.8 V of the code that a search over all 16 codes picks for each draw. Every draw picked code 0 or +1. The worst is 4.46 mV at slow and 4.20 mV at fast. Its limit is half of the largest step that trim_step_max admits (0.7 % of 1.8 V), because the nearest code always lies within half a step.
+The output after trim is the distance from 1.8 V of the code that a search over all 16 codes picks for each draw. Every draw picked code 0 or +1. The worst is 4.23 mV at tt, 4.20 mV at slow and 4.60 mV at fast. Its limit is half of the largest step that trim_step_max admits (0.7 % of 1.8 V), because the nearest code always lies within half a step.
 
-A bias settling time of 0 us means that the bias current was already within its band when the 10 ms ramp ended. The line regulation, load regulation, trim range, overshoot, current limit and peak input current are printed by their benches beside the judged figures, and no limit applies to them.
+The quiescent current was 29.5 uA at tt in the sign-off run before the soft start, the pass well's selector and the reverse block were added. A bias settling time of 0 us means that the bias current was already within its band when the 10 ms ramp ended. The line regulation, load regulation, trim range, soft-start time, overshoot, gate and discharge times, current limit and well level are printed by their benches beside the judged figures, and no limit applies to them. The current out of vin with the output held is clipped at zero where current flows into vin instead. Its largest value, 619 nA with vin at 0 V at the fast corners, is the pass device's channel leakage with 1.8 V across it and its gate at its source.
 
 ## Typical curves
 
@@ -117,7 +151,7 @@ Each curve comes from the `signoff sim` run named in its caption, on the extract
 
 ![Start-up after enable](curve_startup.png)
 
-*Start-up after enable with no load. `signoff sim signoff/kontra_rail.toml startup --corner tt`, and the same with `--corner slow` and `--corner fast`, extracted error amplifier with the other blocks as schematic. The input current is the current into the bench's unloaded regulator, and time zero is the enable edge. The legend's peak (inrush_ma) and limit (current_limit_ma, from the bench's shorted regulator) are the bench's own figures.*
+*Start-up after enable with no load. `signoff sim signoff/kontra_rail.toml startup --corner tt`, and the same with `--corner slow` and `--corner fast`, extracted error amplifier with the other blocks as schematic. The input current is the current into the bench's unloaded regulator, and time zero is the enable edge. The legend's peak (inrush_ma) and soft-start time (softstart_us, until the ramp passes half of vref) are the bench's own figures for that regulator.*
 
 ![Loop gain and phase](curve_loop.png)
 
@@ -129,7 +163,7 @@ Each curve comes from the `signoff sim` run named in its caption, on the extract
 
 ![Output against input](curve_input_sweep.png)
 
-*Output against input at 10 mA. `signoff sim signoff/kontra_rail.toml input_sweep --corner tt`, and the same with `--corner slow` and `--corner fast`, extracted error amplifier with the other blocks as schematic. The bench is a DC sweep of vin from 3.6 V down to 1.8 V in 20 mV steps at the corner's temperature. The output falls to 1.764 V at 1.927 V (tt), 1.937 V (slow) and 1.926 V (fast) of input (vin_at_1v764_v), so the dropout at 10 mA is 162 mV to 173 mV at these corners. The dotted line marks 2.1 V. The sweep stops at 1.8 V because the bench's load is an ideal 10 mA sink.*
+*Output against input at 10 mA. `signoff sim signoff/kontra_rail.toml input_sweep --corner tt`, and the same with `--corner slow` and `--corner fast`, extracted error amplifier with the other blocks as schematic. The bench is a DC sweep of vin from 3.6 V down to 1.8 V in 20 mV steps at the corner's temperature. The output falls to 1.764 V at 1.927 V (tt), 1.937 V (slow) and 1.928 V (fast) of input (vin_at_1v764_v), so the dropout at 10 mA is 163 mV to 173 mV at these corners. The dotted line marks 2.1 V. The sweep stops at 1.8 V because the bench's load is an ideal 10 mA sink.*
 
 ![Output against trim code](curve_trim.png)
 
@@ -143,33 +177,51 @@ Each curve comes from the `signoff sim` run named in its caption, on the extract
 
 ## Application notes
 
+Each figure in these notes comes from the `signoff run signoff/kontra_rail.toml` of the electrical characteristics, on the extracted error amplifier with the other blocks as schematic, and names the bench that printed it.
+
 ### Output capacitor
 
-Place 1 uF from vout to gnd, close to the pin, with 10 mOhm to 0.3 Ohm of ESR. The capacitor sets the loop's dominant pole at every load, so it is part of the compensation. The loop bench gave at least 80.3 deg of phase margin from 10 uA to 10 mA at both ESR ends, both temperature ends and every corner. A higher ESR within the range raises the margin at 10 mA (126.2 deg at 0.3 Ohm, tt, -40 C), because the ESR zero moves down to about 530 kHz. Only 1 uF was simulated, so allow for your capacitor's tolerance and its loss of capacitance with DC bias. The loop bench was run down to 10 uA of load. With no load the regulator was run only in the quiescent-current and start-up transients, where it settles into its 2 % band and stays there.
+Place 1 uF from vout to gnd, close to the pin, with 10 mOhm to 0.3 Ohm of ESR. The capacitor sets the loop's dominant pole at every load, so it is part of the compensation. The loop bench gave at least 80.0 deg of phase margin from 10 uA to 10 mA at both ESR ends, both temperature ends and every corner. A higher ESR within the range raises the margin at 10 mA (125.7 deg at 0.3 Ohm, tt, -40 C), because the ESR zero moves down to about 530 kHz. Only 1 uF was simulated, so allow for your capacitor's tolerance and its loss of capacitance with DC bias. The loop bench was run down to 10 uA of load. With no load the regulator was run only in the quiescent-current, start-up, disable and floating-pin transients, where it settles into its 2 % band and stays there.
 
 ### Load regulation
 
-The output drops by the static load regulation when the load rises and stays there, 9.7 mV at tt and 8.1 mV to 13.8 mV over the corners for a step from 0.1 mA to 10 mA. The load step's undershoot equals that drop at every corner, so the output never dips below its new static level. The drop is set by the first stage's gain of about 36 dB (a1_db is 35.8 dB in both loop runs above).
+The output drops by the static load regulation when the load rises and stays there, 9.7 mV at tt and 8.1 mV to 13.6 mV over the corners for a step from 0.1 mA to 10 mA (load_step). The load step's undershoot equals that drop at every corner, so the output never dips below its new static level. The drop is set by the first stage's gain of about 36 dB.
 
 ### Current limit and short circuit
 
-MLIM caps the driver current, which limits the pass current to 300 times the cap while the pass device stays saturated. With vout shorted to gnd the current is 62.6 mA at tt and 37.4 mA (slow) to 79.5 mA (fast) over the corners. The cap follows the bias current, which explains the two-to-one spread. In a short the whole input voltage falls across the pass device, so it dissipates vin times the limit, 0.21 W at tt and at most 0.29 W (fast, 3.6 V). kontra-rail has no thermal shutdown and no foldback, so you must limit the duration of a short in your system.
+MLIM caps the driver current, which limits the pass current to 300 times the cap while the pass device stays saturated. With vout shorted to gnd the current is 62.6 mA at tt and 37.4 mA (slow) to 79.5 mA (fast) over the corners (startup). The cap follows the bias current, which explains the two-to-one spread. In a short the whole input voltage falls across the pass device, so it dissipates vin times the limit, 0.21 W at tt and at most 0.29 W (fast, 3.6 V). kontra-rail has no thermal shutdown and no foldback, so you must limit the duration of a short in your system.
 
-### Start-up inrush
+### Soft start
 
-At enable the input current rises to a short peak and then stays near the current limit until the output capacitor is charged. The peak is 126.4 mA at tt and ranges from 43.2 mA (slow) to 189.1 mA (slow_high, ss, 3.6 V, -40 C), which is up to 3.5 times the current limit at the same corner. In the start-up curve the peak lasts well under 1 us. Size the input supply, or the decoupling at vin, for the peak and not for the current limit, otherwise vin will droop at every enable. There is no soft start. Because the capacitor charges at about the current limit, start-up is slowest where the limit is lowest, 59.2 us at the slow corner.
+When en rises, the bias current is within 10 % of its final value after 0.74 us to 1.63 us. The soft start then copies vref onto a 600 kOhm res_high_po resistor and charges an 11 pF MIM capacitor, the ramp, from a tenth of that current, so its time follows a resistor and a capacitor, not the bias current. While the ramp lies below half of vref, a comparator pair injects current into fb and third that falls as the ramp rises, and the loop, holding fb at vref, keeps vout below its final level by the injected share. vref itself is never ramped, so the amplifier's input pair works at its normal common mode. The amplifier is held off until the soft start's copy of vref is up, so the pass gate is released without a spike. Once the ramp passes half of vref the injection is zero, and the soft start's comparator, copy and ramp stay biased; they are part of the quiescent current. The noise run at tt (`signoff sim signoff/kontra_rail.toml noise --corner tt`) gives 53.4 uV rms from 10 Hz to 10 MHz, as it did before the soft start was added.
 
-### Enable and trim timing
+The input current above the load stays below 35.2 mA (slow_passives_low), 28.0 mA at tt, with no load and at 10 mA, the enable edge included, and the output is within 2 % of its final value 56.4 us to 94.6 us after en rises (startup). Size the input supply, or the decoupling at vin, for about 35 mA above your load during start-up. The current limit no longer sets the start-up time. Only a 1 uF output was simulated. The ramp sets the output's rate of rise, so a larger capacitor would draw more current in proportion; no bench runs one.
 
-When you assert en, the bias current is within 10 % of its final value after 0.66 us to 1.52 us, and the output is within 2 % of its final value after 25.0 us to 59.2 us, with no load or 1 mA. With en tied to vin, the regulator also starts on a slow supply ramp (10 ms from 0 V) and ends at 1.8031 V to 1.8156 V. While en is low, MPU holds the pass gate at vin and MDIS discharges vout through about 4.7 kOhm. No bench runs the falling edge of en, so the discharge time was not simulated.
+While en is low the ramp is preset to third, a third of the output, so a restart begins from the output's present level. At 10 mA and tt, after a 5 us low pulse on en, the output stands at 1.745 V when en returns, falls a further 27.4 mV while the bias and the soft start wake (about 3 us), and is back within its 2 % band 3.5 us after en returns. With en tied to vin, a dip of vin to 1.0 V for 5 us adds no further fall (enable_pulse). The pulse itself discharges the output at the load's rate and through the discharge resistor.
 
-The trim pins are static. Set the code before you assert en. A higher code is reached through the loop, and the trim bench reads each new code 30 us to 40 us after it changes at 1 mA. A lower code is reached only as the load discharges the output capacitor, because the pass device can only source current. At 1 mA the output falls about 1 mV/us, and with no load only the divider's current of about 5 uA discharges it.
+### Disable
+
+When en falls, MPU pulls the pass gate to the pass well within 0.31 us to 0.79 us, and MDIS discharges the output through about 4.7 kOhm beside the divider. With no load the output reaches 0.1 V 13.1 ms to 17.5 ms after en falls, 15.0 ms at tt. With the output discharged, the part draws 0.9 nA to 7.3 nA from vin, 1.6 nA at tt (disable). At 3.3 V and 3.6 V in the gate also reaches vin within 0.5 us. At 2.1 V in, with the output still near 1.8 V, neither well selector device conducts, the well drops below vin when MPU moves the gate's charge onto it, and the gate reaches vin only 1.1 ms (fast_low) to 2.9 ms (slow) after en falls, once the output has fallen far enough. The pass device is off in both cases, since its gate sits at its well.
+
+### Trim writes
+
+The trim pins are read all the time, with no latch, so you can change the code while the regulator is enabled. Change one code at a time: neighbouring codes differ in one pin, and on every one-code step in both directions the output leaves the two codes' levels by at most 0.364 mV (trim_skew, 1 mA, every corner). A write that changes several pins passes through the codes that the pins spell while they arrive. If one of those lies above both end codes, the output rises toward it and comes back down only at the load's rate, because the pass device can only source current. At 1 mA the output falls about 1 mV/us, and with no load only the divider's current of about 5 uA discharges it. A higher code is reached through the loop, and the trim bench reads each new code 30 us to 40 us after it changes at 1 mA.
+
+### Open pins
+
+You may leave en and any trim pin open. The pull-downs hold them low with vin up, whether the part is enabled or not, and hold them below 0.21 V while vin ramps from 0, so an open en keeps the regulator off (floating, every corner, 100 us and 10 ms ramps) and open trim pins select code 0. Each pin held high draws at most 0.79 uA.
+
+### Input below output
+
+When vin falls below vout, as when the input supply collapses under a charged output or another supply drives vout, the pass device stays off and its drain junction stays reverse biased. MP, MD and MPU sit in an n-well that MWI and MWO hold at the higher of vin and vout. A detector, MRD with 1 MOhm of res_high_po, sets the gate of MRS one V_SG below vin, so MRS pulls the pass gate to vout as soon as vin falls below it, whatever the corner's threshold, and MRB holds the gate at the well once vin is near 0. Near dropout neither selector device conducts, and MWT, a weak replica of MP, ties the well to vin while MP conducts; at 2.1 V and 10 mA the well sits at most 0.31 mV below vin (dropout). The detector draws about 1 uA at 2.1 V while enabled and nothing while disabled.
+
+With vin falling from 3.3 V to 0 in 10 us through 0.1 Ohm, at 1 mA and enabled, at most 6.22 uA flows out of vin. With vout held at 1.8 V and vin at 0 V or 1.0 V, enabled or disabled, at most 619 nA flows out of vin, the pass device's leakage at the fast corners (reverse, every corner). In simulation the well's junction to the substrate is a ps2dn diode sized for a well of about 55 um by 110 um, a stand-in because the kit's combined library has no ps2nw diode subcircuit.
 
 ## Drawn error amplifier
 
 ![Error amplifier layout](error_amp_layout.png)
 
-The error amplifier is drawn by `layout/error_amp.py` (`make layout`) and measures 134.8 um by 133.5 um (18,000 um2). Each device group sits in a band with its own tap ring and met1 tracks, and vertical met2 spines on the right join the bands, with RL's ten res_high_po stripes beside them. The input pair is common-centroid on two rows. In `signoff run signoff/error_amp.toml` the layout has no DRC violation (density and antenna rules not run), LVS matches 34 devices and 8 ports, Magic extracts 560.7 fF of wiring capacitance, and the gain from fb to pg at 10 Hz is 33.43 dB (slow) to 34.45 dB (tt) against a window of 33.0 dB to 35.8 dB. The regulator's benches simulate that extraction with 55 fF of RL edge capacitance added by `layout/edge_caps.py`.
+The error amplifier is drawn by `layout/error_amp.py` (`make layout`) and measures 134.8 um by 132.8 um (17,907 um2). MD is not in it: it sits in the pass stage's schematic, in MP's switched well. Each device group sits in a band with its own tap ring and met1 tracks, and vertical met2 spines on the right join the bands, with RL's ten res_high_po stripes beside them. The input pair is common-centroid on two rows. In `signoff run signoff/error_amp.toml` the layout has no DRC violation (density and antenna rules not run), LVS matches 33 devices and 8 ports, Magic extracts 541 fF of wiring capacitance, and the gain from fb to pg at 10 Hz is 33.43 dB (slow) to 34.45 dB (tt) against a window of 33.0 dB to 35.8 dB. The regulator's benches simulate that extraction with 55 fF of RL edge capacitance added by `layout/edge_caps.py`.
 
 ## Real-number model
 
@@ -180,7 +232,7 @@ The error amplifier is drawn by `layout/error_amp.py` (`make layout`) and measur
     tau_d2 dv_d2/dt = G(v_ref - beta_code v_out) - v_d2
     i_pass = min(F(v_d2, v_in - v_out), I_lim(v_in - v_out))
 
-G is the first stage's DC transfer, whose value and slope at balance are the replica level V_rep and the gain A1, and which saturates at the ends of the d2 swing. F is the driver and pass device's transfer from the d2 level and the headroom to the pass current, and I_lim is the current cap at full drive. beta_code and R_div are the divider's ratio and resistance at each of the 16 codes. While en is low, the pass current is zero and the output discharges through the discharge path R_dis in parallel with the divider. The model starts from its DC operating point at its first step, as SPICE does. When en rises, d2 starts from the bottom of its swing, so the output charges from the current cap. The bias's wake-up of about 1 us, the pass gate's own pole, supply rejection, noise and the inrush spike are not modelled.
+G is the first stage's DC transfer, whose value and slope at balance are the replica level V_rep and the gain A1, and which saturates at the ends of the d2 swing. F is the driver and pass device's transfer from the d2 level and the headroom to the pass current, and I_lim is the current cap at full drive. beta_code and R_div are the divider's ratio and resistance at each of the 16 codes. While en is low, the pass current is zero and the output discharges through the discharge path R_dis in parallel with the divider. The model starts from its DC operating point at its first step, as SPICE does. When en rises, d2 starts from the bottom of its swing, so the output charges from the current cap. beta_code follows the regulator's Gray code: the model reads the pins as the transistors do. The soft start, the bias's wake-up of about 1 us, the pass gate's own pole, the pass well and the reverse block, the pin pull-downs, supply rejection and noise are not modelled, so the model charges the output about twice as fast as the regulator and draws the current limit while it does, and a pin left unknown (x or z) makes vout NaN for the rest of the run. Drive every pin of the model.
 
 The parameters are read from the file that `+parameters=FILE` names, one `name value` a line, which the `model` bench writes at each corner from block runs of the transistors. `make model CORNER=tt` runs it and leaves `model_parameters.txt` in `build/signoff/kontra_rail.sim.model/spec/model/tt/`.
 
@@ -194,19 +246,19 @@ The parameters are read from the file that `+parameters=FILE` names, one `name v
 
 F and I_lim are taken at the corner's input voltage, and the model reads them by headroom, so at another input the driver's small dependence on vin is not followed.
 
-The same bench runs the transistors' load step (0.1 mA to 10 mA with a 1 us edge, 0.3 Ohm ESR) and the 16 trim codes at 1 mA, and the model's in Icarus. The table gives what `signoff sim signoff/kontra_rail.toml model` printed at each of the seven corners (extracted error amplifier, the other blocks as schematic). The figures that `signoff run` judges were the same in its own run. model_agreement (at most 20 %) and model_undershoot (at most 40 mV) are judged at tt, and model_trim (at most 900 uV, a tenth of one 0.5 % step) at every corner.
+The same bench runs the transistors' load step (0.1 mA to 10 mA with a 1 us edge, 0.3 Ohm ESR) and the 16 trim codes at 1 mA, and the model's in Icarus. The table gives what the model bench printed at each of the seven corners in the `signoff run signoff/kontra_rail.toml` of the electrical characteristics (extracted error amplifier, the other blocks as schematic). model_agreement (at most 20 %) and model_undershoot (at most 40 mV) are judged at tt, and model_trim (at most 900 uV, a tenth of one 0.5 % step) at every corner.
 
 | Corner | Model undershoot (mV) | Transistors' undershoot (mV) | Difference (%) | Largest difference at the 16 codes (uV) | Model's I_lim at 1.8 V out (mA) |
 |---|---|---|---|---|---|
-| tt | 9.675 | 9.674 | 0.008 | 8.8 | 50.9 |
-| slow | 10.684 | 10.625 | 0.55 | 29.1 | 22.4 |
-| fast | 10.739 | 10.727 | 0.12 | 10.0 | 65.8 |
-| slow_high | 8.084 | 8.080 | 0.04 | 4.8 | 44.1 |
-| fast_low | 13.791 | 13.769 | 0.16 | 24.6 | 25.4 |
-| slow_passives_low | 10.537 | 10.522 | 0.15 | 43.8 | 23.8 |
-| fast_passives_high | 11.008 | 11.001 | 0.06 | 10.4 | 50.3 |
+| tt | 9.675 | 9.674 | 0.007 | 4.1 | 50.9 |
+| slow | 10.683 | 10.624 | 0.55 | 24.9 | 22.4 |
+| fast | 10.740 | 10.727 | 0.12 | 5.2 | 65.8 |
+| slow_high | 8.084 | 8.080 | 0.04 | 9.8 | 44.1 |
+| fast_low | 13.602 | 13.613 | 0.08 | 77.1 | 25.4 |
+| slow_passives_low | 10.536 | 10.521 | 0.15 | 44.2 | 23.8 |
+| fast_passives_high | 11.009 | 11.001 | 0.06 | 9.2 | 50.3 |
 
-With the tt parameters of that run, the testbench's start-up scenario (`model/kontra_rail_tb.sv`, enable at 10 us, no load) reaches its 2 % band 30.9 us after enable, against 31.8 us for the transistors' startup bench, and its disable scenario discharges the output with a time constant of 5.2 ms (R_dis 5.28 kOhm with the divider, 1 uF).
+With the tt parameters of that run, run in Icarus with `vvp` on the model bench's compiled testbench, the start-up scenario (`model/kontra_rail_tb.sv`, enable at 10 us, no load) reaches its 2 % band 30.9 us after enable, against 69.8 us for the transistors with their soft start, and the disable scenario discharges the output with a time constant of 5.2 ms (R_dis 5.28 kOhm, in parallel with the divider, and 1 uF). The transistors' disable bench takes 15.0 ms from en falling to 0.1 V, which is 2.9 time constants of 5.2 ms.
 
 ![Model against transistors](curve_model.png)
 
