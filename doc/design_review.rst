@@ -273,7 +273,7 @@ The plan's section on behaviour at the pins and rails was reviewed before any of
    * - PR2
      - A ramp timed by the bias current spreads 2.36 to 1 over the corners, so no nominal time meets both the 40 mA row and the 100 us start-up row.
      - No corner-proof nominal
-     - An OTA copies vref onto a 600 kOhm res_high_po resistor, and a 10:1 mirror of that current charges an 11 pF MIM capacitor, preset to third while disabled so that a restart begins at the output's present level. The OTA has a 0.5 pF Miller capacitor (``doc/failures/bias-softstart-copy-ringing.md``), and the amplifier is held until the copy is up (``doc/failures/bias-softstart-enable-order.md``).
+     - An OTA copies vref onto a 600 kOhm res_high_po resistor, and a twentieth of that current (0.1 uA at tt) charges an 11 pF MIM capacitor, preset to third while disabled so that a restart begins at the output's present level. The OTA has a 0.5 pF Miller capacitor (``doc/failures/bias-softstart-copy-ringing.md``), and the amplifier is held until the copy is up (``doc/failures/bias-softstart-enable-order.md``).
      - ``startup`` prints softstart_us, from enable until the ramp passes half of vref: 49.9 us (slow_passives_low) to 91.7 us (fast_passives_high), 68.1 us at tt, a spread of 1.84 to 1. ``enable_pulse`` at tt, 10 mA: after a 5 us low pulse on en the output, at 1.745 V when en returns, falls 27.4 mV further to 1.717 V and is back in its 2 % band 3.5 us after the return; a dip of vin to 1.0 V with en tied to vin adds no further fall (row enable_pulse_fall, at most 35 mV).
    * - PR3
      - With MPU's source on pg, vout held at 1.8 V and vin at 0 V or 1.0 V, MPU leaked 11 to 15 uA out of vin and pg sagged toward turning MP on backwards.

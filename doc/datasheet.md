@@ -193,7 +193,7 @@ MLIM caps the driver current, which limits the pass current to 300 times the cap
 
 ### Soft start
 
-When en rises, the bias current is within 10 % of its final value after 0.74 us to 1.63 us. The soft start then copies vref onto a 600 kOhm res_high_po resistor and charges an 11 pF MIM capacitor, the ramp, from a tenth of that current, so its time follows a resistor and a capacitor, not the bias current. While the ramp lies below half of vref, a comparator pair injects current into fb and third that falls as the ramp rises, and the loop, holding fb at vref, keeps vout below its final level by the injected share. vref itself is never ramped, so the amplifier's input pair works at its normal common mode. The amplifier is held off until the soft start's copy of vref is up, so the pass gate is released without a spike. Once the ramp passes half of vref the injection is zero, and the soft start's comparator, copy and ramp stay biased; they are part of the quiescent current. The noise run at tt (`signoff sim signoff/kontra_rail.toml noise --corner tt`) gives 53.4 uV rms from 10 Hz to 10 MHz, as it did before the soft start was added.
+When en rises, the bias current is within 10 % of its final value after 0.74 us to 1.63 us. The soft start then copies vref onto a 600 kOhm res_high_po resistor and charges an 11 pF MIM capacitor, the ramp, from a twentieth of that current (0.1 uA at tt), so its time follows a resistor and a capacitor, not the bias current. While the ramp lies below half of vref, a comparator pair injects current into fb and third that falls as the ramp rises, and the loop, holding fb at vref, keeps vout below its final level by the injected share. vref itself is never ramped, so the amplifier's input pair works at its normal common mode. The amplifier is held off until the soft start's copy of vref is up, so the pass gate is released without a spike. Once the ramp passes half of vref the injection is zero, and the soft start's comparator, copy and ramp stay biased; they are part of the quiescent current. The noise run at tt (`signoff sim signoff/kontra_rail.toml noise --corner tt`) gives 53.4 uV rms from 10 Hz to 10 MHz, as it did before the soft start was added.
 
 The input current above the load stays below 35.2 mA (slow_passives_low), 28.0 mA at tt, with no load and at 10 mA, the enable edge included, and the output is within 2 % of its final value 56.4 us to 94.6 us after en rises (startup). Size the input supply, or the decoupling at vin, for about 35 mA above your load during start-up. The current limit no longer sets the start-up time. Only a 1 uF output was simulated. The ramp sets the output's rate of rise, so a larger capacitor would draw more current in proportion; no bench runs one.
 
