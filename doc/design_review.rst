@@ -269,7 +269,7 @@ The plan's section on behaviour at the pins and rails was reviewed before any of
      - A soft start that ramps vref cuts off the NMOS pair until the ramp reaches 0.45 V to 0.75 V. The output then lags by up to 1.16 V, and when the pair wakes it drives MCS to its cap: 61 mA at tt, 76 mA at fast.
      - Breaks the 40 mA input current row
      - vref is never ramped. A degenerated PMOS pair compares the ramp with half of vref, and while the ramp lies below, the rectified difference is mirrored into fb (11 units) and third (33 units), so the amplifier holds fb at vref while vout climbs. Most of the current goes into third, which reaches the divider without a trim switch (``doc/failures/bias-softstart-trim-tree.md``). Once the ramp passes half of vref the pair's current leaves the injection, which is then off.
-     - ``startup``, unloaded and at 10 mA at every corner: 20.3 mA to 35.2 mA above the load (row startup_input_current). The output's lag behind a ramp, which the plan named, is not printed, because no voltage ramp is held against the output here; the input current row judges the lag's consequence. In DC runs with the ramp forced and the output at 0 V, fb reaches vref once the ramp is 20 mV to 46 mV up over the seven corners, so the amplifier sees no step at enable (``doc/failures/bias-softstart-pair-headroom.md``).
+     - ``startup``, unloaded and at 10 mA at every corner: 20.3 mA to 35.2 mA above the load (row startup_input_current). The output's lag behind a ramp, which the plan named, is not printed, because no voltage ramp is held against the output here; it stands in ``signoff/pending`` (review_PR1_lag), and the input current row judges the lag's consequence. In DC runs with the ramp forced and the output at 0 V, fb reaches vref once the ramp is 20 mV to 46 mV up over the seven corners, so the amplifier sees no step at enable (``doc/failures/bias-softstart-pair-headroom.md``).
    * - PR2
      - A ramp timed by the bias current spreads 2.36 to 1 over the corners, so no nominal time meets both the 40 mA row and the 100 us start-up row.
      - No corner-proof nominal
