@@ -1,7 +1,9 @@
 # Model bench refusing operating points that gmin stepping completed
 
-These runs were the first whole `signoff run signoff/kontra_rail.toml` with the switched pass well and the reverse block, on the extracted amplifier with the other blocks as schematics.
+The first whole `signoff run signoff/kontra_rail.toml` with the switched pass well and the reverse block, on the extracted amplifier with the other blocks as schematics, failed model_agreement, model_undershoot and model_trim, and with them the faults check of the current cap fault, which is caught by model_undershoot.
 
-The model bench refused its drive_dc deck at several corners, so model_agreement, model_undershoot and model_trim failed, and with them the faults check of the current cap fault, which is caught by model_undershoot. The deck sweeps the forced d2 level and vout over a grid. With the pass well held only by the cross-coupled selector and the weak tie MWT, and with the reverse detector beside it, ngspice needs dynamic gmin stepping at nearly every point of that grid, and at some points dynamic gmin stepping fails and true gmin stepping then completes. The bench refused every log line with "failed" in it, so a point that converged was read as a failed run.
+The model bench refused every block deck whose log held a line with "failed" in it. With the pass well held only by the cross-coupled selector and the weak tie MWT, and with the reverse detector beside it, some operating points now converge only on a second method: ngspice warns that dynamic gmin stepping failed and then completes the point with true gmin stepping. In the logs of the later CI run this happens six times, in the load_step deck at slow, slow_high and slow_passives_low and in the trim_codes deck at tt, and every one of those points completed. The bench read each as a failed run.
 
-`model/measure.py` now has `recovered_fallbacks`, which accepts a failed stepping method only when a later method of the same point completes, and still refuses an error, an abort, a timestep too small and a stepping failure that no later method completes. Seven cases in `tests/cases/model_log_*.txt` test it. The deck still needs gmin stepping at nearly every point, so drive_dc takes about 5 minutes a corner; raising ngspice's iteration limit for DC points (itl2 300) did not change the count in a shortened scratch sweep.
+`model/measure.py` now has `recovered_fallbacks`, which accepts a failed stepping method only when a later method of the same point completes, and still refuses an error, an abort, a timestep too small and a stepping failure that no later method completes. Seven cases in `tests/cases/model_log_*.txt` test it.
+
+The same circuit makes the drive_dc deck start dynamic gmin stepping at nearly every point of its grid (14,339 completed steppings over the seven corners in that run), so it takes about 5 minutes a corner. In a shortened scratch copy of the fast corner's deck, raising ngspice's iteration limit for DC points to 300 (itl2) did not remove it: after about 90 s the copy had started dynamic gmin stepping 598 times, against 661 without the change. The deck was left as it is.
