@@ -6,4 +6,4 @@ The model bench refused every block deck whose log held a line with "failed" in 
 
 `model/measure.py` now has `recovered_fallbacks`, which accepts a failed stepping method only when a later method of the same point completes, and still refuses an error, an abort, a timestep too small and a stepping failure that no later method completes. Seven cases in `tests/cases/model_log_*.txt` test it.
 
-The same circuit makes the drive_dc deck start dynamic gmin stepping at nearly every point of its grid (14,335 of the 14,339 completed steppings of that run over the seven corners), so it takes about 5 minutes a corner. In a shortened scratch copy of the fast corner's deck, raising ngspice's iteration limit for DC points to 300 (itl2) did not remove it: after about 90 s the copy had started dynamic gmin stepping 598 times, against 661 without the change. The deck was left as it is.
+The same circuit makes the drive_dc deck start dynamic gmin stepping at nearly every point of its grid (11,400 of the 14,339 completed steppings of that run over the seven corners), so it takes about 5 minutes a corner. In a shortened scratch copy of the fast corner's deck, raising ngspice's iteration limit for DC points to 300 (itl2) did not remove it: after about 90 s the copy had started dynamic gmin stepping 598 times, against 661 without the change. The deck was left as it is.
