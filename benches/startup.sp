@@ -35,7 +35,7 @@ vshort vout_short 0 0
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
-save v(vout_open) v(vout_load) i(vshort) i(vsense_open) i(vsense_load) v(xopen.xbias.rtop) v(xopen.xbias.rbot) v(xload.xbias.rtop) v(xload.xbias.rbot) v(xopen.xbias.ramp) v(xopen.xbias.half) v(xload.xbias.ramp) v(xload.xbias.half)
+save v(vin) v(vout_open) v(vout_load) i(vshort) i(vsense_open) i(vsense_load) v(xopen.xbias.rtop) v(xopen.xbias.rbot) v(xload.xbias.rtop) v(xload.xbias.rbot) v(xopen.xbias.ramp) v(xopen.xbias.half) v(xload.xbias.ramp) v(xload.xbias.half) v(xopen.xbias.top) v(xload.xbias.top) v(xopen.xbias.sleep) v(xload.xbias.sleep)
 tran 0.05u 300u
 
 * write the unloaded output and its input current for the datasheet
@@ -70,5 +70,16 @@ measure_crossing v(xload.xbias.ramp) v(xload.xbias.half) 10u 300u softstart_us
 measure_settle v(vout_open) 10u 250u 300u 0.02 1.7 1.9 settle_us overshoot_mv
 measure_settle v(vout_load) 10u 250u 300u 0.02 1.7 1.9 settle_us overshoot_mv
 
+
+* soft start asleep: the latch's set, then the copy's current from top over its nominal 600 kOhm
+let st_half_vin = v(vin)*0.5
+measure_crossing v(xopen.xbias.sleep) st_half_vin 10u 300u sleep_us
+measure_crossing v(xload.xbias.sleep) st_half_vin 10u 300u sleep_us
+measure_average v(xopen.xbias.top) 250u 300u 1.667 softstart_current_ua v(vout_open) 1.7 1.9
+measure_average v(xload.xbias.top) 250u 300u 1.667 softstart_current_ua v(vout_load) 1.7 1.9
+
+* output once the soft start sleeps
+measure_average v(vout_open) 250u 300u 1 vout_asleep_v v(vout_open) 1.7 1.9
+measure_average v(vout_load) 250u 300u 1 vout_asleep_v v(vout_load) 1.7 1.9
 .endc
 .end

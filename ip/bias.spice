@@ -34,7 +34,8 @@ xmsi pgate st gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.
 
 * copy vref onto the timing resistor
 * The OTA holds top at vref, so the resistor carries vref/R and half sits at vref/2.
-xmvt ota_tail ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two thirds of xmn1, 1 uA tail
+xmvt ota_foot ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two thirds of xmn1, 1 uA tail
+xmvs ota_tail awake ota_foot gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, opens the tail once asleep
 xmva ota_out vref ota_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long and narrow, moderate inversion slews further for its g_m
 xmvb ota_diode top ota_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xmva
 xmvl ota_diode ota_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, diode side
@@ -63,8 +64,9 @@ xmrp ramp en_b third gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 * compare the ramp with half
 * Each half of the pair sits in its own well on its source, so the gain does not follow vin through
 * the body effect.
-xmpt1 source_half pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two branches of the core, 3 uA
-xmpt2 source_ramp pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twin of xmpt1
+xmpt1 source_half pgate compare_supply vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two branches of the core, 3 uA
+xmpt2 source_ramp pgate compare_supply vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twin of xmpt1
+xmps compare_supply sleep vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch for both tails, drops a few mV at 6 uA
 xmph drain_half half source_half source_half sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrow, so the sources sit high enough for the ramp side to stay saturated down to 0 V
 xmpr drain_ramp ramp source_ramp source_ramp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twin of xmph
 xrd1 source_half rd1 gnd sky130_fd_pr__res_high_po w=0.35 l=49 $ ten stripes of 49 um, about 500 kOhm, sets the injection gain
@@ -99,12 +101,40 @@ xmit third inject vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=33 ad=0.58 as=0
 xmyp ready ota_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the diode side, half the tail at balance
 xmyn ready ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of the tail
 xmyd ready en_b gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears ready while disabled
-xmhp hold pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, 0.13 uA
+xmhp hold pgate hold_supply vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, 0.13 uA
+xmhs hold_supply sleep vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gates the pull-up once asleep
 xmhn hold ready gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong against xmhp
 xmhd hold en_i vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets hold while disabled
 xmcl ib hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the whole of xmpo's kick
 xmbs ota_tail hold boost gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
 xmbt boost ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 3 uA more tail while holding
+
+* put the soft start to sleep once the ramp is well past half
+* The ramp only reaches the detector's trip (1.0 V to 1.5 V over the corners, against 0.6 V for half)
+* once the injection has long stopped, and it starts from 0 V or from a third of vout, so the detector
+* needs no bias and cannot fire while vin ramps. hold's release arms the set, after ready has risen.
+xmdw detect_top sleep vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no current once asleep
+xmdu1 detect_mid gnd detect_top vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bias-free pull-up, weak against the NMOS stack
+xmdu2 past_b gnd detect_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ second half of the pull-up
+xmdn1 past_b ramp detect_low gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack of two puts the trip well above half
+xmdn2 detect_low ramp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lower half of the stack
+xmse1 set_mid hold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ armed once hold is released
+xmse2 sleep past_b set_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets once the ramp is past the trip, five times the keeper
+
+* sleep latch
+* The MIM on sleep and the weak keeper hold the latch cleared while vin rises, whatever en does.
+xmlp awake sleep vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xmln awake sleep gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xmkp sleep awake vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, the clear overcomes it
+xmkn sleep awake gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, the set overcomes it
+xmlc sleep en_b gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears while disabled, dominant
+xcls sleep gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, holds sleep low while vin rises
+
+* switch the soft start off while asleep
+xmso ota_out awake vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the copy and the ramp current off
+xmsd ota_diode awake vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the mirror load and ready's copy off
+xmsi inject awake vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the injection mirror off
+xmsh hold sleep gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the amplifier released once ready has fallen
 
 * shut the soft start while disabled
 xmdo ota_out en_i vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the copy and the ramp off
@@ -139,4 +169,8 @@ cw25 inject gnd 10f
 cw26 ready gnd 2f
 cw27 hold gnd 5f
 cw28 boost gnd 2f
+cw29 sleep gnd 3f
+cw30 awake gnd 3f
+cw31 past_b gnd 2f
+cw32 compare_supply gnd 3f
 .ends
