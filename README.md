@@ -67,7 +67,7 @@ Before the soft start, the pull-downs, the Gray-coded tree and the switched pass
 
 The amplifier alone is judged by `signoff run signoff/error_amp.toml` (DRC, LVS, extraction and one row), which ends in SIGNOFF PASS. Its gain from fb to pg at 10 Hz, with the pass stage on pg and 1 mA of load, must lie between 33.0 and 35.8 dB. The extracted amplifier gives 34.45 dB at tt, 33.43 dB at the slow corner and 34.43 dB at the fast one.
 
-Four planted faults are caught by the faults checks. The missing twin sink (MLD left out of the schematic and the layout) is caught by input_offset at -15.6 to -9.3 mV. The current cap cut tenfold in the schematic and the layout is caught by the model's own undershoot, 423 mV at tt, while model_agreement still passes because the model and the transistors fall together. The en pull-down left out of the control block is caught by floating_output, whose output reaches 1.814 V at fast_low with en open. The missing contact column of one pair finger's drain is caught by LVS in `signoff/error_amp.toml`.
+Four planted faults are caught by the faults checks. The missing twin sink (MLD left out of the schematic and the layout) is caught by input_offset at -15.6 to -9.3 mV. The current cap cut tenfold in the schematic and the layout is caught by the model's own undershoot, 423 mV at tt, while model_agreement still passes because the model and the transistors fall together. The en pull-down left out of the control block (the enable buffer written without it) is caught by floating_output, whose output reaches 1.806 V at fast_low with en open. The missing contact column of one pair finger's drain is caught by LVS in `signoff/error_amp.toml`.
 
 `signoff/pending`, which CI prints, lists what is not built yet: the model's half of three review cases (a dynamic agreement figure, a path from vin, and unknown pins), the output's lag behind the soft start that PR1's run names, the three cases of the review of the plan for the whole macro, the amplifier's shifter sinks drawn side by side, the drawn macro with its LEF, a model that follows vin and the new pin behaviour, and the capless variant.
 

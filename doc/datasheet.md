@@ -173,7 +173,7 @@ Each curve comes from the `signoff sim` run named in its caption, on the extract
 
 *Output noise density at 10 mA, 0.1 Ohm ESR and trim code 0. `signoff sim signoff/kontra_rail.toml noise --corner tt`, extracted error amplifier with the other blocks as schematic. This is an ngspice .noise run with the SPARSE solver (KLU breaks .noise, and the script refuses a run that used it). The curve is ngspice's total output noise. It contains the noise of every transistor and resistor of the regulator, the res_high_po resistors included, and 53.4 uV rms from 10 Hz to 10 MHz. It does not contain the reference's noise, because the bench's 1.2 V source is ideal and its 10 kOhm feed is noiseless, so you must add your reference's own noise, which reaches the output about 1.5 times larger at low frequency.*
 
-*The curve also reads low. The kit's models give the channel thermal noise of a fully-on switch a negative sign, and in this run that holds for 17 switches: the bias enable switch xmen, the enable buffer's complement pull-down xin3_en and the 15 conducting native switches of the trim tree. ngspice reports their parts as nan and still subtracts them from the total. The total lies 0.38 % below the root sum of squares of the remaining parts at 10 kHz and at most 1.18 % below it near 500 kHz. If the switches' real noise has the size of the negative term, the true density lies about twice that far above the curve, about 2.4 % at most. The integrated 53.4 uV reads low by no more than those shares.*
+*The curve also reads low. The kit's models give the channel thermal noise of a fully-on switch a negative sign, and in this run that holds for 17 switches: the bias enable switch xmen, the enable buffer's complement pull-down xin3 in xbuf_en and the 15 conducting native switches of the trim tree. ngspice reports their parts as nan and still subtracts them from the total. The total lies 0.38 % below the root sum of squares of the remaining parts at 10 kHz and at most 1.18 % below it near 500 kHz. If the switches' real noise has the size of the negative term, the true density lies about twice that far above the curve, about 2.4 % at most. The integrated 53.4 uV reads low by no more than those shares.*
 
 ## Application notes
 
