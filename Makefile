@@ -5,8 +5,16 @@ KLAYOUT ?= klayout
 CONFIG := signoff/kontra_rail.toml
 CORNER ?= tt
 BENCH ?= function
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT := $(PDK_ROOT)/sky130A
 
-.PHONY: all regulator sim check model signoff gds layout layout-png datasheet clean
+GDS := build/gds/error_amp.gds
+EXTRACTED := build/extracted/error_amp.spice
+PEX := build/pex/error_amp.spice
+
+.PHONY: all regulator sim check model signoff gds layout layout-png datasheet clean kit
+.DELETE_ON_ERROR:
 
 MAIN_BENCHES := function dropout load_step psrr iq startup
 
@@ -36,18 +44,28 @@ signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/error_amp.toml
 
+# Check for the process kit
+kit:
+	@test -d "$(KIT)" || { echo "missing process kit at $(KIT), set PDK_ROOT to the folder that holds sky130A"; exit 1; }
+
 # Draw the error amplifier
-gds:
-	$(PYTHON_EXE) layout/error_amp.py build/gds/error_amp.gds
+gds: $(GDS)
+
+$(GDS): layout/error_amp.py | kit
+	$(PYTHON_EXE) layout/error_amp.py $@
 
 # Extract it and add RL's edge capacitance, the netlist that every bench simulates
-layout: gds
+layout: $(PEX)
+
+$(EXTRACTED): $(GDS) signoff/error_amp.toml | kit
 	$(SIGNOFF) extract signoff/error_amp.toml
-	python3 layout/edge_caps.py build/extracted/error_amp.spice build/pex/error_amp.spice
+
+$(PEX): $(EXTRACTED) layout/edge_caps.py
+	python3 layout/edge_caps.py $(EXTRACTED) $@
 
 # Render the error amplifier's layout for the documentation
-layout-png: gds
-	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=build/gds/error_amp.gds -rd png=doc/error_amp_layout.png
+layout-png: $(GDS)
+	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=$(GDS) -rd png=doc/error_amp_layout.png
 
 # Run the datasheet's benches and draw its curves into doc/
 datasheet: layout
