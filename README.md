@@ -32,7 +32,7 @@ One `signoff run signoff/kontra_rail.toml` gives the figures below, and it ends 
 
 | Figure | Limit | Typical (tt) | Worst | Unit |
 |---|---|---|---|---|
-| Output at 1 mA, trim code 0 | 1.782 to 1.818 (tt), 1.76 to 1.84 | 1.8019 | 1.8044 (ff) | V |
+| Output at 1 mA, trim code 0 | 1.782 to 1.818 (tt), 1.76 to 1.84 | 1.8019 | 1.7956 (ss) to 1.8044 (ff) | V |
 | Output before trim, 2.1 V in, 1 mA, 40 mismatch draws | 1.76 to 1.84 | 1.790 to 1.802 | 1.7885 (ss) | V |
 | Output at 2.1 V in and 10 mA | at least 1.764 | 1.788 to 1.790 | 1.785 (ss, low passives, 85 C) | V |
 | Phase margin, 10 uA to 10 mA, 10 mOhm to 0.3 Ohm | at least 50 | 81.1 | 80.0 (ff, -40 C, 10 mA) | deg |
@@ -47,7 +47,7 @@ One `signoff run signoff/kontra_rail.toml` gives the figures below, and it ends 
 | Output after trim, 2.1 V in, 1 mA, 40 mismatch draws | at most 6.3 (project) | 0.08 to 4.23 | 4.60 (ff) | mV |
 | Input current above the load during start-up, no load and 10 mA | at most 40 (project) | 28.0 | 35.2 (ss, low passives) | mA |
 | Output fall after a 5 us low pulse on en, 10 mA, beyond its level when en returns | at most 35 at tt (project) | 27.4 | | mV |
-| Supply current while disabled | at most 0.1 at tt, 1 (project) | 0.0016 | 0.0073 (ff) | uA |
+| Supply current while disabled | at most 0.1, tt only (project), and at most 1 (project) | 0.0016 | 0.0073 (ff) | uA |
 | Output with en and trim open, vin ramping in 100 us and 10 ms | at most 100 (project) | 0.010 | 0.083 (ff, 2.1 V) | mV |
 | Current into en or a trim pin held at vin, 2.1 V and 3.6 V, -40 C and 85 C | at most 1 (project) | 0.10 to 0.69 | 0.79 (ff, 3.6 V, -40 C) | uA |
 | Output outside the two codes' levels on a one-code trim step, pins up to 1 us apart | at most 2 (project) | 0.33 | 0.36 (ff, high passives) | mV |
@@ -59,11 +59,11 @@ One `signoff run signoff/kontra_rail.toml` gives the figures below, and it ends 
 | Soft-start time, enable until the ramp passes half of vref | | 68.1 | 49.9 (ss, low passives) to 91.7 (ff, high passives) | us |
 | Line regulation, 2.1 V to 3.6 V at 1 mA | | 4.0 | 4.3 (ff) | mV/V |
 | Load regulation, 0.1 to 10 mA | | 9.7 | 13.6 (ff, 2.1 V) | mV |
-| Current limit, output shorted | | 63 | 37 (ss) to 79 (ff) | mA |
+| Current limit, output shorted | | 62.6 | 37.4 (ss) to 79.5 (ff) | mA |
 
-The output after trim is the distance from 1.8 V of the code that `trim_search` picks from all 16 in one run of each draw, and every draw picked code 0 or +1. Its limit is half of the 0.7 % step that trim_step_max admits. The model rows come from the `model` bench. model_agreement and the model's own undershoot are judged at tt and printed at every corner (the worst column gives the worst of those prints), and the trim comparison is judged at every corner. The current out of vin with the output held is clipped at zero where current flows into vin, and its largest value is the pass device's leakage with 1.8 V across it. Load regulation equals the undershoot at every corner, so the undershoot figure is the static drop after the step and the output never dips below it.
+The output after trim is the distance from 1.8 V of the code that `trim_search` picks from all 16 in one run of each draw, and every draw picked code 0 or +1. Its limit is half of the 0.7 % step that trim_step_max admits. The model rows come from the `model` bench. model_agreement and the model's own undershoot are judged at tt and printed at every corner (the worst column gives the worst of those prints), and the trim comparison is judged at every corner. The current out of vin with the output held is clipped at zero where current flows into vin, and its largest value is the pass device's leakage with 1.8 V across it. Load regulation equals the undershoot at every corner, so the undershoot figure is the static drop after the step and the output never dips below it. Load regulation from no load is not in that run. The function bench at tt (`signoff sim signoff/kontra_rail.toml function --corner tt`, run separately) reads 1.8109 V with no load, 1.8057 V at 0.1 mA and 1.7960 V at 10 mA, so the output falls 14.8 mV from no load to 10 mA.
 
-Before the soft start, the pull-downs, the Gray-coded tree and the switched pass well were added, the sign-off run of the circuit then gave 29.5 uA of quiescent current, 31.8 us of start-up at tt and 59.2 us at the slow corner, and an input current peak after enable of 126 mA at tt and 189 mA at ss, 3.6 V, -40 C. `doc/design_review.rst` gives the cases that led to those blocks with the runs that show each fixed.
+Before the soft start, the pin pull-downs, the Gray-coded trim tree, the switched pass well and the reverse block were added, the sign-off run of the circuit then gave 29.5 uA of quiescent current, 31.8 us of start-up at tt and 59.2 us at the slow corner, and an input current peak after enable of 126 mA at tt and 189 mA at ss, 3.6 V, -40 C. `doc/design_review.rst` gives the cases that led to those blocks with the runs that show each fixed.
 
 The amplifier alone is judged by `signoff run signoff/error_amp.toml` (DRC, LVS, extraction and one row), which ends in SIGNOFF PASS. Its gain from fb to pg at 10 Hz, with the pass stage on pg and 1 mA of load, must lie between 33.0 and 35.8 dB. The extracted amplifier gives 34.45 dB at tt, 33.43 dB at the slow corner and 34.43 dB at the fast one.
 
@@ -101,7 +101,22 @@ The top cell is `kontra_rail vin gnd vout vref en trim3 trim2 trim1 trim0` in `i
 
 ## Use
 
-You need ngspice, Icarus Verilog and Verilator, Python 3 with the klayout module (`$PYTHON_EXE` names the interpreter, python3 by default), GNU make, the SKY130 PDK at `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command that judges every bench against the specification's limits. `signoff` is not built here. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is on the pending list.
+Besides the SKY130 PDK at `$PDK_ROOT/sky130A`, you need the tools below. The versions are those that CI runs on its machine.
+
+| Tool | Used for | Version |
+|---|---|---|
+| `signoff` | the sign-off command, which judges every bench against the specification's limits and runs Magic, netgen and ngspice for it | 1.6c |
+| Magic | extraction of the error amplifier and its DRC | 8.3.629 |
+| netgen | LVS of the error amplifier | 1.5.321 |
+| ngspice | every bench | 45 |
+| Python | the layout, edge capacitance, model and datasheet scripts, 3.11 or later for tomllib | 3.11.7 |
+| KLayout Python module (klayout) | drawing the error amplifier, in the interpreter that `$PYTHON_EXE` names (python3 by default) | 0.30.12 |
+| matplotlib | the datasheet's curves, `make datasheet` only | not installed on the CI machine, `make datasheet` installs it with pip |
+| Icarus Verilog | the model | 13.0 |
+| Verilator | the model | 5.046 |
+| GNU make | the targets below | 4.4.1 |
+
+`signoff` is not built here. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is on the pending list.
 
 Run the regulator at the typical corner and print its main figures:
 

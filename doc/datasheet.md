@@ -108,7 +108,7 @@ Every figure in this section comes from one `signoff run signoff/kontra_rail.tom
 | Supply rejection at 10 kHz | 3.3 V in, 10 mA | 47.8 | 48.6 | 49.6 | at least 40 | dB | psrr |
 | Supply rejection at 100 kHz | 3.3 V in, 10 mA | 41.4 | 42.6 | 44.0 | at least 30 (stretch) | dB | psrr |
 | Quiescent current | 3.3 V in, no load, enabled, tt only | | 41.0 | | at most 80 | uA | iq |
-| Supply current while disabled | en low, output discharged, no load | 0.0009 | 0.0016 | 0.0073 | at most 0.1 at tt (project), 1 (project) | uA | disable |
+| Supply current while disabled | en low, output discharged, no load | 0.0009 | 0.0016 | 0.0073 | at most 0.1, tt only (project), and at most 1 (project) | uA | disable |
 | Start-up time | enable to within 2 % of the final output, no load and 10 mA | 56.4 | 69.1 to 69.8 | 94.6 | at most 100 (stretch) | us | startup |
 | Soft-start time | enable until the ramp passes half of vref, no load and 10 mA | 49.9 | 68.1 | 91.7 | | us | startup |
 | Input current during start-up | above the load, no load and 10 mA, the enable edge included | 20.3 | 28.0 | 35.2 | at most 40 (project) | mA | startup |
@@ -139,7 +139,7 @@ Every figure in this section comes from one `signoff run signoff/kontra_rail.tom
 
 The output after trim is the distance from 1.8 V of the code that a search over all 16 codes picks for each draw. Every draw picked code 0 or +1. The worst is 4.23 mV at tt, 4.20 mV at slow and 4.60 mV at fast. Its limit is half of the largest step that trim_step_max admits (0.7 % of 1.8 V), because the nearest code always lies within half a step.
 
-The quiescent current was 29.5 uA at tt in the sign-off run before the soft start, the pass well's selector and the reverse block were added. A bias settling time of 0 us means that the bias current was already within its band when the 10 ms ramp ended. The line regulation, load regulation, trim range, soft-start time, overshoot, gate and discharge times, current limit and well level are printed by their benches beside the judged figures, and no limit applies to them. The current out of vin with the output held is clipped at zero where current flows into vin instead. Its largest value, 619 nA with vin at 0 V at the fast corners, is the pass device's channel leakage with 1.8 V across it and its gate at its source.
+The quiescent current was 29.5 uA at tt in the sign-off run before the soft start, the pin pull-downs, the Gray-coded trim tree, the switched pass well and the reverse block were added. A bias settling time of 0 us means that the bias current was already within its band when the 10 ms ramp ended. The line regulation, load regulation, trim range, soft-start time, overshoot, gate and discharge times, current limit and well level are printed by their benches beside the judged figures, and no limit applies to them. The current out of vin with the output held is clipped at zero where current flows into vin instead. Its largest value, 619 nA with vin at 0 V at the fast corners, is the pass device's channel leakage with 1.8 V across it and its gate at its source.
 
 ## Typical curves
 
@@ -187,6 +187,8 @@ Place 1 uF from vout to gnd, close to the pin, with 10 mOhm to 0.3 Ohm of ESR. T
 
 The output drops by the static load regulation when the load rises and stays there, 9.7 mV at tt and 8.1 mV to 13.6 mV over the corners for a step from 0.1 mA to 10 mA (load_step). The load step's undershoot equals that drop at every corner, so the output never dips below its new static level. The drop is set by the first stage's gain of about 36 dB.
 
+From no load the drop is larger. The function bench at tt (`signoff sim signoff/kontra_rail.toml function --corner tt`, a run separate from the sign-off run above) reads 1.8109 V with no load, 1.8057 V at 0.1 mA and 1.7960 V at 10 mA, so the output falls 14.8 mV from no load to 10 mA. About a third of that lies between no load and 0.1 mA, where the pass device carries only the divider's 5 uA. The other corners were not run from no load.
+
 ### Current limit and short circuit
 
 MLIM caps the driver current, which limits the pass current to 300 times the cap while the pass device stays saturated. With vout shorted to gnd the current is 62.6 mA at tt and 37.4 mA (slow) to 79.5 mA (fast) over the corners (startup). The cap follows the bias current, which explains the two-to-one spread. In a short the whole input voltage falls across the pass device, so it dissipates vin times the limit, 0.21 W at tt and at most 0.29 W (fast, 3.6 V). kontra-rail has no thermal shutdown and no foldback, so you must limit the duration of a short in your system.
@@ -201,7 +203,7 @@ While en is low the ramp is preset to third, a third of the output, so a restart
 
 ### Disable
 
-When en falls, MPU pulls the pass gate to the pass well within 0.31 us to 0.79 us, and MDIS discharges the output through about 4.7 kOhm beside the divider. With no load the output reaches 0.1 V 13.1 ms to 17.5 ms after en falls, 15.0 ms at tt. With the output discharged, the part draws 0.9 nA to 7.3 nA from vin, 1.6 nA at tt (disable). At 3.3 V and 3.6 V in the gate also reaches vin within 0.5 us. At 2.1 V in, with the output still near 1.8 V, neither well selector device conducts, the well drops below vin when MPU moves the gate's charge onto it, and the gate reaches vin only 1.1 ms (fast_low) to 2.9 ms (slow) after en falls, once the output has fallen far enough. The pass device is off in both cases, since its gate sits at its well.
+When en falls, MPU pulls the pass gate to the pass well within 0.31 us to 0.79 us, and MDIS discharges the output beside the divider through a res_high_po resistor drawn for about 4.7 kOhm. With MDIS's on resistance and the rest of the disabled pass stage, that path loads a 1.8 V output with 5.28 kOhm at tt, the model's R_dis. With no load the output reaches 0.1 V 13.1 ms to 17.5 ms after en falls, 15.0 ms at tt. With the output discharged, the part draws 0.9 nA to 7.3 nA from vin, 1.6 nA at tt (disable). At 3.3 V and 3.6 V in the gate also reaches vin within 0.5 us. At 2.1 V in, with the output still near 1.8 V, neither well selector device conducts, the well drops below vin when MPU moves the gate's charge onto it, and the gate reaches vin only 1.1 ms (fast_low) to 2.9 ms (slow) after en falls, once the output has fallen far enough. The pass device is off in both cases, since its gate sits at its well.
 
 ### Trim writes
 
@@ -246,7 +248,7 @@ The parameters are read from the file that `+parameters=FILE` names, one `name v
 
 F and I_lim are taken at the corner's input voltage, and the model reads them by headroom, so at another input the driver's small dependence on vin is not followed.
 
-The same bench runs the transistors' load step (0.1 mA to 10 mA with a 1 us edge, 0.3 Ohm ESR) and the 16 trim codes at 1 mA, and the model's in Icarus. The table gives what the model bench printed at each of the seven corners in the `signoff run signoff/kontra_rail.toml` of the electrical characteristics (extracted error amplifier, the other blocks as schematic). model_agreement (at most 20 %) and model_undershoot (at most 40 mV) are judged at tt, and model_trim (at most 900 uV, a tenth of one 0.5 % step) at every corner.
+The same bench runs the transistors' load step (0.1 mA to 10 mA with a 1 us edge, 0.3 Ohm ESR) and the 16 trim codes at 1 mA, and the model's in Icarus. The table gives what the model bench printed at each of the seven corners in the `signoff run signoff/kontra_rail.toml` of the electrical characteristics (extracted error amplifier, the other blocks as schematic). model_agreement (at most 20 %) and model_undershoot (at most 40 mV) are judged at tt, and model_trim (at most 900 uV, a tenth of one 0.5 % step) at every corner. Note that the agreement of 0.007 % at tt holds for the undershoot alone, which is the static drop after the step, so it does not test the model's dynamics: a d2 time constant ten times too long still passes. The model also sweeps the first stage only at the corner's input voltage and has no path from vin, so it reads the line step and the output at 2.1 V about four times too small.
 
 | Corner | Model undershoot (mV) | Transistors' undershoot (mV) | Difference (%) | Largest difference at the 16 codes (uV) | Model's I_lim at 1.8 V out (mA) |
 |---|---|---|---|---|---|
@@ -258,7 +260,7 @@ The same bench runs the transistors' load step (0.1 mA to 10 mA with a 1 us edge
 | slow_passives_low | 10.536 | 10.521 | 0.15 | 44.2 | 23.8 |
 | fast_passives_high | 11.009 | 11.001 | 0.06 | 9.2 | 50.3 |
 
-With the tt parameters of that run, run in Icarus with `vvp` on the model bench's compiled testbench, the start-up scenario (`model/kontra_rail_tb.sv`, enable at 10 us, no load) reaches its 2 % band 30.9 us after enable, against 69.8 us for the transistors with their soft start, and the disable scenario discharges the output with a time constant of 5.2 ms (R_dis 5.28 kOhm, in parallel with the divider, and 1 uF). The transistors' disable bench takes 15.0 ms from en falling to 0.1 V, which is 2.9 time constants of 5.2 ms.
+With the tt parameters of that run, run in Icarus with `vvp` on the model bench's compiled testbench, the start-up scenario (`model/kontra_rail_tb.sv`, enable at 10 us, no load) reaches its 2 % band 30.9 us after enable, against 69.8 us for the transistors with their soft start, and the disable scenario discharges the output with a time constant of 5.2 ms (R_dis 5.28 kOhm, the drawn 4.7 kOhm resistor with MDIS as the discharge deck measures them at 1.8 V, in parallel with the divider, and 1 uF). The transistors' disable bench takes 15.0 ms from en falling to 0.1 V, which is 2.9 time constants of 5.2 ms.
 
 ![Model against transistors](curve_model.png)
 
