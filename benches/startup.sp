@@ -1,7 +1,7 @@
 kontra-rail start-up after enable
 .include ../ip/kontra_rail.spice
 
-* supply, reference and pins shared by three regulators
+* supply, reference and pins shared by four regulators
 vin vin 0 {vdd}
 vref ref_source 0 1.2
 ven en_source 0 pwl(0 0 10u 0 10.01u 1.8)
@@ -27,6 +27,17 @@ cout_load vout_load esr_load 1u
 resr_load esr_load 0 0.1
 rload vout_load 0 180
 
+* at 10 mA, restarted after en is low for 100 us once the output is up
+* en starts high so that the low pulse clears the soft start whatever its state at time 0.
+ven_restart en_restart_source 0 pwl(0 1.8 10u 1.8 10.01u 0 110u 0 110.01u 1.8)
+vsense_restart vin vin_restart 0
+rref_restart ref_source vref_restart 10k
+ren_restart en_restart_source en_restart 1k
+xrestart vin_restart 0 vout_restart vref_restart en_restart trim3 trim2 trim1 trim0 kontra_rail
+cout_restart vout_restart esr_restart 1u
+resr_restart esr_restart 0 0.1
+iload_restart vout_restart 0 10m
+
 * output shorted, for the current limit
 rref_short ref_source vref_short 10k
 ren_short en_source en_short 1k
@@ -35,7 +46,7 @@ vshort vout_short 0 0
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
-save v(vout_open) v(vout_load) i(vshort) i(vsense_open) i(vsense_load) v(xopen.xbias.rtop) v(xopen.xbias.rbot) v(xload.xbias.rtop) v(xload.xbias.rbot) v(xopen.xbias.ramp) v(xopen.xbias.half) v(xload.xbias.ramp) v(xload.xbias.half)
+save v(vout_open) v(vout_load) i(vshort) i(vsense_open) i(vsense_load) v(xopen.xbias.rtop) v(xopen.xbias.rbot) v(xload.xbias.rtop) v(xload.xbias.rbot) v(xopen.xbias.ramp) v(xopen.xbias.half) v(xload.xbias.ramp) v(xload.xbias.half) v(vout_restart) i(vsense_restart)
 tran 0.05u 300u
 
 * write the unloaded output and its input current for the datasheet
@@ -55,6 +66,10 @@ measure_peak i(vsense_open) 10u 300u 1e3 inrush_ma
 let st_above_load = i(vsense_load) - v(vout_load)/180
 measure_peak i(vsense_open) 10u 300u 1e3 input_current_ma
 measure_peak st_above_load 10u 300u 1e3 input_current_ma
+
+* input current above the load once en returns after the low pulse
+let st_restart_above_load = i(vsense_restart) - 10m
+measure_peak st_restart_above_load 110u 300u 1e3 restart_current_ma
 
 * bias current, read as the voltage across the bias resistor
 let bias_open = v(xopen.xbias.rtop) - v(xopen.xbias.rbot)
