@@ -40,7 +40,7 @@ xmvb ota_diode top ota_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=
 xmvl ota_diode ota_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, diode side
 xmvm ota_out ota_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xmvl
 xmvc top ota_out vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units of xmrc, 2 uA, long for the copy's match
-xcvc ota_out top sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF Miller capacitor, 6 % overshoot on a 50 mV step of vref
+xcvc ota_out vin sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF to vin rather than to top, so ota_out follows a supply ramp and top keeps vref
 xrt1 top rt1 gnd sky130_fd_pr__res_high_po w=0.35 l=50 $ twelve stripes of 50 um, about 600 kOhm, half taken between the sixth and seventh
 xrt2 rt1 rt2 gnd sky130_fd_pr__res_high_po w=0.35 l=50
 xrt3 rt2 rt3 gnd sky130_fd_pr__res_high_po w=0.35 l=50
@@ -56,7 +56,7 @@ xrt12 rt11 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=50
 
 * charge the ramp from the copied current
 xmrc ramp_feed ota_out vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 0.1 uA
-xmrw ramp hold ramp_feed vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts the ramp once the amplifier is released
+xmrw ramp run ramp_feed vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts the ramp once the amplifier and the divider's tree can follow it
 xcr ramp gnd sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pF, the ramp reaches half 67 us after it starts at tt
 xmrp ramp en_b third gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ presets the ramp to a third of vout while disabled
 
@@ -106,9 +106,44 @@ xmcl ib hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 xmbs ota_tail hold boost gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
 xmbt boost ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 3 uA more tail while holding
 
+* start the ramp once the loop can follow it
+* The ramp waits for the amplifier's bias line rather than for hold, because the amplifier needs
+* about 1 us after the release to drive the pass gate. On a supply ramp it also waits until a
+* native device gated at vin, like the trim tree's switches, can pass the present fb. Below that
+* the injection lifts an isolated fb, the pass device cannot conduct, and a running ramp would leave
+* the output behind to catch up at the current limit.
+xmwp run pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, 0.13 uA like xmhp
+xmwa run supply_late wake_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls run down once the native's source is above fb
+xmwr vin fb wake_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xmwa
+xmwt wake_tail ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of MB, 0.5 uA once the amplifier's bias line is up
+xmws vin vin supply_copy gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ native like the tree's switches, at twice their density while they carry the injection
+xmwf supply_copy ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a sixth of xmn1, 0.25 uA
+xcwl supply_late gnd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, so supply_late trails a 100 us supply ramp by about 0.1 V and the ramp starts nearer the loop
+xrwl1 supply_copy rwl1 gnd sky130_fd_pr__res_high_po w=0.35 l=50 $ twenty stripes like xrt1, about 1 MOhm
+xrwl2 rwl1 rwl2 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl3 rwl2 rwl3 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl4 rwl3 rwl4 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl5 rwl4 rwl5 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl6 rwl5 rwl6 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl7 rwl6 rwl7 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl8 rwl7 rwl8 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl9 rwl8 rwl9 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl10 rwl9 rwl10 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl11 rwl10 rwl11 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl12 rwl11 rwl12 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl13 rwl12 rwl13 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl14 rwl13 rwl14 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl15 rwl14 rwl15 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl16 rwl15 rwl16 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl17 rwl16 rwl17 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl18 rwl17 rwl18 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl19 rwl18 rwl19 gnd sky130_fd_pr__res_high_po w=0.35 l=50
+xrwl20 rwl19 supply_late gnd sky130_fd_pr__res_high_po w=0.35 l=50
+
 * shut the soft start while disabled
 xmdo ota_out en_i vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the copy and the ramp off
 xmdi inject en_i vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the injection off
+xmdr run en_i vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp switch off
 
 * wire load estimates
 cw1 pgate gnd 5f
@@ -139,4 +174,8 @@ cw25 inject gnd 10f
 cw26 ready gnd 2f
 cw27 hold gnd 5f
 cw28 boost gnd 2f
+cw29 run gnd 2f
+cw30 wake_tail gnd 3f
+cw31 supply_copy gnd 2f
+cw32 supply_late gnd 2f
 .ends
