@@ -31,6 +31,6 @@ The ramp switch xmrw now takes its gate from a node run instead of hold. run is 
 
 At fast the supply-ramp figure stays within 2 mA of the row. The loop takes hold near vin = 2.1 V, and the current then falls from 38 mA to 34 mA as vin rises to 3.6 V with the ramp's rate unchanged. The tree's higher resistance at low vin, which raises the output's gain per volt of ramp, would explain this, but no run separated it.
 
-With the copy's capacitor on vin, top rings by up to 70 mV for about 1.5 us as the OTA wakes with its boosted tail at fast. The ramp is still held and fb stays above vref then, so no figure above moves, but a step response of the copy alone was not run.
+The copy is less damped with its capacitor on vin. top rings by up to 70 mV for about 1.5 us as the OTA wakes with its boosted tail at fast, while the ramp is still held and fb stays above vref, so no figure above moves. A 50 mV step of vref 150 us into a scratch copy of the start-up deck (10 mA) overshoots top by 35.9 mV at tt, 36.4 mV at fast and 38.5 mV at slow, against 4.5 mV at tt with the Miller capacitor. With 2 pF on vin the overshoot falls to 18.8 mV at tt and 17.6 mV at fast and the supply ramp still reads 38.2 mA at fast, but enable_pulse reads 31.4 mV at tt, so 0.5 pF was kept. Keeping the Miller capacitor, alone or with a twin from ota_diode to gnd, left 44.1 mA and 42.8 mA at fast on the supply ramp.
 
 floating_output at fast reads 60.5 uV after the change (not run before it). The new devices draw about 0.9 uA at tt while enabled (the pair's tail 0.5 uA, the native's bias 0.25 uA and the pull-up 0.13 uA) and nothing while disabled.
