@@ -25,22 +25,28 @@ rref_blocks ref_source vref_blocks 10k
 ren_blocks en_source en_blocks 1k
 vsense_bias vin vin_bias 0
 vsense_ib ib_bias ib 0
-xcontrol vin 0 en_blocks trim3 trim2 trim1 trim0 en_i en_b t3 t2 t1 t0 t3_b t2_b t1_b t0_b control
+vsense_control vin vin_control 0
+vsense_amp vin vin_amp 0
+vsense_pass vin vin_pass 0
+vsense_divider vout_blocks vout_divider 0
+vsense_cap vout_blocks vout_cap_blocks 0
+xcontrol vin_control 0 en_blocks trim3 trim2 trim1 trim0 en_i en_b t3 t2 t1 t0 t3_b t2_b t1_b t0_b control
 xbias vin_bias 0 en_i en_b vref_blocks fb third ib_bias bias
-xamp vin 0 vref_blocks fb ib en_i en_b pg error_amp
-xpass vin 0 pg vout_blocks en_i en_b pass_stage
-xdivider vout_blocks 0 fb third t3 t2 t1 t0 t3_b t2_b t1_b t0_b divider
+xamp vin_amp 0 vref_blocks fb ib en_i en_b pg error_amp
+xpass vin_pass 0 pg vout_blocks en_i en_b pass_stage
+xdivider vout_divider 0 fb third t3 t2 t1 t0 t3_b t2_b t1_b t0_b divider
 cw_pg pg 0 30f
 cw_fb fb 0 5f
 cw_ib ib 0 5f
 cw_en_i en_i 0 15f
 cw_en_b en_b 0 15f
-cout_blocks vout_blocks esr_blocks 1u
+cout_blocks vout_cap_blocks esr_blocks 1u
 resr_blocks esr_blocks 0 0.1
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
 save v(vout) v(vout_blocks) i(vsense_dut) i(vsense_out) i(vsense_bias) i(vsense_ib)
++ i(vsense_control) i(vsense_amp) i(vsense_pass) i(vsense_divider) i(vsense_cap)
 tran 0.5u 300u
 
 * input less output current, once the soft start has gone to sleep
@@ -52,5 +58,15 @@ measure_average i(vsense_bias) 250u 300u 1e6 bias_current_ua v(vout_blocks) 1.7 
 * mirror carry 1.5, 1.5 and 2 units of the 2 uA sent on ib, so 2.5 times ib
 let softstart_supply = i(vsense_bias) - 2.5*i(vsense_ib)
 measure_average softstart_supply 250u 300u 1e6 softstart_share_ua v(vout_blocks) 1.7 1.9
+
+* the sleep budget block by block; the pass stage's own share is its input current less what
+* reaches the output, which goes into the divider and the capacitor
+measure_average i(vsense_amp) 250u 300u 1e6 amp_current_ua v(vout_blocks) 1.7 1.9
+measure_average i(vsense_control) 250u 300u 1e6 control_current_ua v(vout_blocks) 1.7 1.9
+measure_average i(vsense_divider) 250u 300u 1e6 divider_current_ua v(vout_blocks) 1.7 1.9
+let pass_own = i(vsense_pass) - i(vsense_divider) - i(vsense_cap)
+measure_average pass_own 250u 300u 1e6 pass_stage_current_ua v(vout_blocks) 1.7 1.9
+let blocks_ground = i(vsense_bias) + i(vsense_control) + i(vsense_amp) + pass_own + i(vsense_divider)
+measure_average blocks_ground 250u 300u 1e6 blocks_total_ua v(vout_blocks) 1.7 1.9
 .endc
 .end
