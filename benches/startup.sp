@@ -77,9 +77,13 @@ let bias_load = v(xload.xbias.rtop) - v(xload.xbias.rbot)
 measure_settle bias_open 10u 250u 300u 0.1 0.03 0.2 bias_settle_us
 measure_settle bias_load 10u 250u 300u 0.1 0.03 0.2 bias_settle_us
 
-* soft-start time, from enable until the ramp last rises through half of vref, where the injection ends
-measure_crossing v(xopen.xbias.ramp) v(xopen.xbias.half) 10u 300u softstart_us
-measure_crossing v(xload.xbias.ramp) v(xload.xbias.half) 10u 300u softstart_us
+* soft-start time, from enable until the ramp last rises 1 mV above half of vref, where the injection
+* ends. At the enable edge both stand at 0 V, a few uV apart, and the 1 mV keeps that tie from reading
+* as a ramp that starts above half; the ramp takes 0.1 us to 0.2 us to rise by it.
+let st_half_open = v(xopen.xbias.half) + 1m
+let st_half_load = v(xload.xbias.half) + 1m
+measure_crossing v(xopen.xbias.ramp) st_half_open 10u 300u softstart_us
+measure_crossing v(xload.xbias.ramp) st_half_load 10u 300u softstart_us
 
 * output into its 2 % band
 measure_settle v(vout_open) 10u 250u 300u 0.02 1.7 1.9 settle_us overshoot_mv
