@@ -1,7 +1,7 @@
 kontra-rail output held by the loop once the soft start sleeps
 .include ../ip/kontra_rail.spice
 
-* en rises at 10 us; the latch sets 118 us to 198 us later over the corners
+* en rises at 10 us; the latch sets 98 us to 200 us later over the corners
 vin vin 0 {vdd}
 vref ref_source 0 1.2
 rref ref_source vref 10k
