@@ -57,11 +57,38 @@ class Run:
         return f"signoff sim {CONFIG} {self.bench} --corner {self.corner}{at}"
 
     def run_folder(self):
-        """Return the one run folder that signoff sim left for this bench."""
-        folders = sorted(path for path in (self.folder / "spec" / self.bench).glob("*") if path.is_dir())
-        if len(folders) != 1:
-            raise DatasheetError(f"{self.name}: expected one run folder under {self.folder}/spec/{self.bench}, found {len(folders)}")
-        return folders[0]
+        """Return the run folder of this run's corner and conditions. signoff sim also runs the
+        conditions that other rows of the bench name, each in a folder of its own."""
+        parent = self.folder / "spec" / self.bench
+        names = sorted(path.name for path in parent.glob("*") if path.is_dir())
+        try:
+            return parent / pick_run_folder(names, self.corner, self.at)
+        except DatasheetError as error:
+            raise DatasheetError(f"{self.name}: {error} under {parent}") from None
+
+
+def pick_run_folder(names, corner, at):
+    """Return the one folder name that is the corner followed by exactly the conditions in at,
+    as signoff names them (corner_key_value_..., values compared as numbers)."""
+    wanted = {key: spice_number(str(value)) for key, value in at.items()}
+    found = []
+    for name in names:
+        if name != corner and not name.startswith(corner + "_"):
+            continue
+        words = name[len(corner):].lstrip("_").split("_") if name != corner else []
+        if len(words) % 2:
+            continue
+        try:
+            conditions = {words[index]: spice_number(words[index + 1]) for index in range(0, len(words), 2)}
+        except DatasheetError:
+            continue
+        if conditions.keys() == wanted.keys() and all(
+                math.isclose(conditions[key], wanted[key], rel_tol=1e-9, abs_tol=1e-15) for key in wanted):
+            found.append(name)
+    if len(found) != 1:
+        conditions = " ".join(f"{key}={value}" for key, value in at.items()) or "no conditions"
+        raise DatasheetError(f"{len(found)} run folders of corner {corner} with {conditions} among {len(names)}")
+    return found[0]
 
 
 RUNS = [
@@ -80,6 +107,9 @@ RUNS = [
     Run("trim_tt", "trim", "tt"),
     Run("noise_tt", "noise", "tt"),
     Run("model_tt", "model", "tt"),
+    Run("vin_dip_tt", "vin_dip", "tt"),
+    Run("vin_dip_slow", "vin_dip", "slow"),
+    Run("vin_dip_fast", "vin_dip", "fast"),
 ]
 
 
@@ -500,8 +530,35 @@ def plot_model(pyplot, table):
     save(pyplot, canvas, "curve_model.png", [run])
 
 
+def plot_vin_dip(pyplot, table):
+    runs = [RUNS_BY_NAME[name] for name in ("vin_dip_tt", "vin_dip_slow", "vin_dip_fast")]
+    canvas, (upper, lower) = figure_canvas(pyplot, 2)
+    for run in runs:
+        figures, waves, folder = results(run, "vin_dip_waves.txt")
+        load = spice_number(re.search(r"^rload\s+\S+\s+\S+\s+(\S+)", (folder / "run.sp").read_text(), re.M)[1])
+        peak = figure(figures, "input_current_ma", run)[0]
+        lowest = figure(figures, "vout_lowest_v", run)[0]
+        time_us = [value * 1e6 for value in waves.vector("time")]
+        vout = waves.vector("v(vout)")
+        above_load = [(current - level / load) * 1e3 for current, level in zip(waves.vector("i(vsense)"), vout)]
+        colour = COLOURS[run.corner]
+        upper.plot(time_us, vout, color=colour, linewidth=1, label=f"{label(run, table, swept=True)}, lowest {lowest:.3f} V")
+        lower.plot(time_us, above_load, color=colour, linewidth=1, label=f"peak {peak:.1f} mA")
+    upper.plot(time_us, waves.vector("v(vin)"), color="black", linewidth=0.8, linestyle="--", label="vin")
+    upper.set_ylabel("voltage (V)", fontsize=9)
+    upper.set_ylim(1.6, 3.4)
+    upper.set_title("Dip of vin from 3.3 V to 1.8 V with en high, soft start asleep, 10 mA", fontsize=9)
+    upper.legend(fontsize=7, loc="lower right")
+    lower.set_ylabel("input current above load (mA)", fontsize=9)
+    lower.set_xlabel("time (us)", fontsize=9)
+    lower.legend(fontsize=7, loc="upper right")
+    lower.set_xlim(290, 370)
+    save(pyplot, canvas, "curve_vin_dip.png", runs)
+
+
 RUNS_BY_NAME = {run.name: run for run in RUNS}
-PLOTS = [plot_load_step, plot_startup, plot_loop, plot_psrr, plot_input_sweep, plot_trim, plot_noise, plot_model]
+PLOTS = [plot_load_step, plot_startup, plot_loop, plot_psrr, plot_input_sweep, plot_trim, plot_noise, plot_model,
+         plot_vin_dip]
 
 
 def main():

@@ -63,6 +63,10 @@ def figures_of(call, path):
         return found
     if kind == "number":
         return {"value": datasheet_plots.spice_number(arguments[0])}
+    if kind == "folder":
+        names = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+        at = dict(word.split("=", 1) for word in arguments[1:])
+        return {"index": names.index(datasheet_plots.pick_run_folder(names, arguments[0], at))}
     raise ValueError(f"unknown call: {kind}")
 
 
