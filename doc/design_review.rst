@@ -7,6 +7,8 @@ The layout and model plan was reviewed the same way once every row held on the s
 
 The regulator was then reviewed as built (LF1 to LF6), and the plan for its behaviour at the pins and rails before that part was built (PR1 to PR4). Their results come from one ``signoff run signoff/kontra_rail.toml`` on the circuit with the soft start, the pull-downs, the Gray-coded trim tree and the switched pass well, with the error amplifier extracted and the other blocks as schematic. The review of the plan for the whole macro (MR1 to MR3) waits for the macro, and its three cases stand in ``signoff/pending``.
 
+The plan for putting the soft start to sleep was reviewed last, before the latch was built (its SR1 to SR4, which are not the second reading's SR1 to SR3). Its results come from the sign-off run over five corners that gives the datasheet's electrical characteristics, on the circuit with the latch, with the error amplifier extracted and the other blocks as schematic. The tables above keep the figures of the runs they name, made before the latch and over seven corners.
+
 Faults in the plan
 ------------------
 
@@ -285,3 +287,389 @@ The plan's section on behaviour at the pins and rails was reviewed before any of
      - Breaks trim_step_min, trimmed_error and model_trim
      - No latch. The Gray-ordered tree of LF5 makes every one-code write safe, and the datasheet states that a multi-pin write passes through the codes between.
      - The trim rows hold on the Gray tree at every corner: steps 0.464 % to 0.533 % (trim_step_min and trim_step_max), the trimmed output within 4.60 mV of 1.8 V over 40 mismatch draws at tt, slow and fast (trimmed_error, at most 6.3 mV), and the model within 4.1 uV to 77.1 uV of the transistors at the 16 codes (model_trim, at most 900 uV). ``trim_skew`` gives the excursion of LF5.
+
+Cases from the review of the plan for the soft start asleep
+-----------------------------------------------------------
+
+The plan for putting the soft start to sleep once the output is up was reviewed before any of it was built, by reading the plan, the bias and control netlists and the start-up, enable pulse, ramp and iq benches, with hand estimates. Its four cases keep the numbers that review gave them, SR1 to SR4, and are not the second reading's SR1 to SR3 above. The results below come from one ``signoff run signoff/kontra_rail.toml`` over the five corners of the section that follows (the sign-off run that gives the datasheet's electrical characteristics), with the error amplifier extracted and the other blocks as schematics. A figure in the last column is printed by the bench it names, and where a row is named, ``signoff`` judges it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 12 24 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - SR1
+     - The latch's power-up state rested on nothing. With en tied to vin, en_b never rises during a supply ramp, so a clear that acts only while en is low never acts, and the latch comes up as its own asymmetry puts it. Set, it releases the amplifier at once and the output charges at the current limit. The circuit as built before the latch already drew 35.2 mA to 59.8 mA above the load on a 100 us supply ramp over seven corners (``doc/failures/bias-softstart-supply-ramp.md``).
+     - Breaks the 40 mA input current row on a common connection
+     - A 0.2 pF MIM capacitor (xcls) and a weak keeper hold sleep at ground while vin rises, whatever en does, and the detector that sets the latch needs no bias and trips only with the ramp at 1.0 V to 1.5 V. The ramp itself waits for a node, run, that rises only once the amplifier is biased and a native device gated at vin can pass fb, so the loop follows the ramp from its start (the fix in the same failure note).
+     - ``power_up``: vin from 0 V in 100 us with en tied to vin through 1 kOhm, unloaded and at 10 mA, every corner: 22.4 mA (slow) to 37.7 mA (fast), 31.9 mA to 32.0 mA at tt, above the load (row power_up_input_current, at most 40 mA). Scratch copies of the deck run to 400 us at tt, slow and fast show sleep within 30 mV of ground for the first 150 us and the latch setting 216.5 us (tt), 259 us (slow) and 175 us (fast) after the ramp's start, unloaded and at 10 mA alike.
+   * - SR2
+     - The set condition held while the soft start woke. After en low for 100 us at 10 mA the output is near 0.77 V and the ramp is preset to a third of it. When en returns, half of vref is still near 0 V while the copy wakes, so the ramp reads above half, the latch would set at once and release the amplifier before the copy is up.
+     - Breaks the 40 mA row on a restart
+     - The set is armed by hold's release, which follows ready, so it cannot act before the copy of vref is up, and it needs the ramp past the detector's trip, above any preset level (a third of 1.8 V is 0.6 V). The clear is dominant: while en is low, xmlc pulls sleep to ground and hold is high, which turns off the set path's top device xmse1. The latch wakes on the next rising edge of en with the ramp preset to a third of vout by xmrp.
+     - ``startup`` restart case: en low for 100 us at 10 mA, then high, every corner: 20.1 mA (slow) to 39.1 mA (fast), 30.5 mA at tt, above the load (row restart_input_current, at most 40 mA).
+   * - SR3
+     - The iq row had no room below the soft start's whole current. The copy's OTA tail, the copy resistor, the comparator tails, ready and the hold pull-up drew about 9 uA, and switching the copy off at ota_out alone would leave the OTA tail and the pull-up drawing.
+     - Leaves the sleeping figure above its budget
+     - Series switches open the OTA tail (xmvs), both comparator tails (xmps) and the run pair's tail and native bias (xmwg, xmwh), xmhs gates the hold pull-up, xmso and xmsd turn the copy, the ramp current and the mirror load off, xmsi holds the injection mirror off, and xmsh holds hold low once ready has fallen. The sleep current is budgeted block by block below.
+     - ``iq``: 31.8 uA at tt (row quiescent_asleep, at most 33 uA, beside the specification's 80 uA). The bench also prints each block's share; at tt the soft start's share is 0.14 uA.
+   * - SR4
+     - The iq bench never exercised the latch. It tied en to vin and started from a DC operating point, where a level-set latch is already asleep and an edge-set one takes either state, so a latch that failed to set would read low.
+     - A latch that never sets passes
+     - ``iq`` holds en low until 10 us and averages the input less the output current over 250 us to 300 us. ``startup`` prints the soft start's own current after start-up, the copy's current read as top's voltage over its nominal 600 kOhm, and the time of the set.
+     - ``startup`` at every corner: 0.00003 uA to 0.00008 uA of the copy's current after start-up (row softstart_asleep, at most 0.5 uA). The latch sets 98.4 us (slow_passives_low) to 200.3 us (fast_passives_high), 155.3 us at tt, after en rises. startup also prints the output once the soft start sleeps, 1.8093 V unloaded and 1.7961 V at 10 mA at tt, but refuses it outside 1.7 V to 1.9 V. The short ``asleep`` bench runs one regulator at 10 mA from an en edge and gives the output 250 us to 300 us after it, refused only if the latch has not set: 1.7885 V (slow) to 1.7981 V (fast), 1.7961 V at tt (row startup_output, 1.76 V to 1.84 V). One planted fault leaves hold to the copy's amplifier, as before the latch (``tests/faults/hold_left_to_copy.patch``): once the copy sleeps, ready falls, the amplifier's bias line is grounded and the loop opens, and the asleep bench's output falls to 0.980 V at tt and 0.712 V to 1.259 V over the corners (``signoff sim`` of the asleep bench on a patched copy), which row startup_output catches (``doc/failures/bench-fault-aim-guarded-output.md``).
+
+The enable pulse now runs at every corner. After a 5 us low pulse on en at 10 mA, the output falls a further 18.6 mV (fast) to 43.0 mV (slow) after en returns (row enable_pulse_fall_corners, at most 60 mV), 25.2 mV at tt (row enable_pulse_fall, at most 35 mV at tt). A dip of vin with en high, which the review named as not run, is run by ``vin_dip`` at tt, slow and fast (``signoff sim signoff/kontra_rail.toml vin_dip --corner CORNER``, separate from the sign-off run): vin falls from 3.3 V to 1.8 V in 10 us, stays there 20 us and rises back in 10 us, at 10 mA. The latch stays set through the dip (sleep at 3.3 V, at vin, of vin's level when the dip starts), so the soft start does not run again and the output recovers through the loop at the current limit: the input current above the load peaks at 30.7 mA at tt, 26.5 mA at slow and 33.1 mA at fast, below the current limit of each corner, the output falls to 1.684 V at tt and fast and 1.676 V at slow and is back in its 2 % band 4.3 us at tt (4.2 us to 5.0 us) after vin starts to rise. The charge that the latch's switches inject into fb when they move was not measured on its own; the rows above that include the set (startup_output, softstart_asleep, the further fall) are its only check. The iq bench prints the sleeping current at every corner, 21.8 uA at slow, 31.8 uA at tt, 41.8 uA at fast, 28.8 uA at slow_passives_low and 31.6 uA at fast_passives_high (``signoff sim signoff/kontra_rail.toml iq --corner CORNER``, separate runs on the same circuit), with no row beyond tt.
+
+The sleep current, block by block
+---------------------------------
+
+From ``iq``, at tt in the sign-off run that gives the datasheet's electrical characteristics and at the other corners in ``signoff sim signoff/kontra_rail.toml iq --corner CORNER`` on the same circuit. The bench runs a second regulator whose blocks take vin through their own zero-volt sources, so each block's current is read where it enters. The soft start's share is the bias block's current less its core's, taken as 2.5 times the current on ib from the core's branch ratios rather than measured, the pass stage's is its vin current less the divider's and the output capacitor's, and the total is the input less the output current of the first regulator. The bias core feeds the amplifier's bias line, so the amplifier's figure is its own supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Block, uA
+     - tt
+     - slow
+     - fast
+     - slow_passives_low
+     - fast_passives_high
+   * - Error amplifier, its own supply
+     - 19.46
+     - 12.87
+     - 26.47
+     - 17.08
+     - 19.98
+   * - Bias core, with the 2 uA it sends the amplifier on ib
+     - 4.99
+     - 3.39
+     - 6.73
+     - 4.52
+     - 5.04
+   * - Soft start, asleep
+     - 0.14
+     - 0.08
+     - 0.18
+     - 0.09
+     - 0.18
+   * - Divider
+     - 5.03
+     - 4.56
+     - 5.67
+     - 6.03
+     - 4.29
+   * - Pass stage, less the divider and the output capacitor
+     - 2.16
+     - 0.87
+     - 2.80
+     - 1.11
+     - 2.14
+   * - Control
+     - 0.0001
+     - 0.0000
+     - 0.0012
+     - 0.0000
+     - 0.0012
+   * - Total, the input less the output current
+     - 31.78
+     - 21.77
+     - 41.85
+     - 28.84
+     - 31.64
+
+The 2 uA of the pass stage at tt were not broken down by a run. By hand, the reverse detector's 1 MOhm branch draws about 2 uA at 3.3 V while enabled.
+
+Five corners
+------------
+
+The configuration held seven corners: the three locked ones, each process corner at the other supply and temperature end (slow_high: ss, 3.6 V, -40 C, high passives; fast_low: ff, 2.1 V, 85 C, low passives), and each process corner with the opposite resistor and capacitor corner (slow_passives_low and fast_passives_high). The project keeps five. In one run of the specification rows over all seven corners, on the circuit before the latch (commit c7e54f5), fast_passives_high held the worst value of six rows, slow_passives_low and fast_low of three each and slow_high of one. Those counts were taken from that run's report, which was not kept. The two corners with the opposite passives were kept, because a row's `at` can change its supply and temperature but not its resistors and capacitors. The supply crossings' own worst values are reached by four rows that name the other supply end with `at`: undershoot_low_supply, floating_output_low_supply and model_trim_low_supply at ff with 2.1 V, and trim_step_max_high_supply at ss with 3.6 V.
+
+The table below comes from one ``signoff run signoff/kontra_rail.toml --only spec`` of the present circuit, with the latch, in a scratch copy of the configuration with slow_high and fast_low added back (all 42 rows met, 683 s on 8 cores against 528 s for the five corners' rows in CI). For each row it gives the worst value at the five kept corners and the worst at all seven, with its corner and the conditions it names; "the same" means that no crossing left out was worse. Each worst was read from the run's own bench logs by a scratch script, not kept in the project, that applies each row's corners, conditions and limits. Applied to the five-corner CI run, the same script gave signoff's own worst value for every row.
+
+In this run five rows have their worst at seven on a crossing left out: undershoot, trim_step_min, model_trim and floating_output at fast_low, and trim_step_max at slow_high. The rows that name the other supply end reach four of them at the same value: undershoot_low_supply (13.612 mV), model_trim_low_supply (81.585 uV), floating_output_low_supply (83.3 uV) and trim_step_max_high_supply (0.5334 %). The fifth, trim_step_min at fast_low, read 0.46315 % against 0.46361 % at the five corners, and no row reached it. Row trim_step_min_low_supply (ff at 2.1 V, at least 0.3 %) was added after the run and reads 0.46315 % (``signoff sim signoff/kontra_rail.toml trim --corner fast --at vdd=2.1``). It is not in the table, which holds the run's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 24 18 24 8
+
+   * - Row
+     - Worst at five
+     - Where
+     - Worst at seven
+     - Where
+     - Unit
+   * - output_error
+     - 1.7874
+     - slow vdd=2.1
+     - 1.7874
+     - the same
+     - V
+   * - dropout
+     - 1.7847
+     - slow_passives_low temp=85 vdd=2.1
+     - 1.7847
+     - the same
+     - V
+   * - phase_margin
+     - 79.942
+     - fast esr=0.01 iload=0.01 temp=-40
+     - 79.942
+     - the same
+     - deg
+   * - undershoot
+     - 11.002
+     - fast_passives_high
+     - 13.612
+     - fast_low
+     - mV
+   * - psrr_10k
+     - 47.747
+     - fast_passives_high vdd=3.3
+     - 47.747
+     - the same
+     - dB
+   * - quiescent
+     - 31.784
+     - tt
+     - 31.784
+     - the same
+     - uA
+   * - psrr_100k
+     - 41.129
+     - fast_passives_high vdd=3.3
+     - 41.129
+     - the same
+     - dB
+   * - startup
+     - 96.198
+     - fast_passives_high
+     - 96.198
+     - the same
+     - us
+   * - regulation_typical
+     - 1.802
+     - tt
+     - 1.802
+     - the same
+     - V
+   * - regulation
+     - 1.8045
+     - fast
+     - 1.8045
+     - the same
+     - V
+   * - bias_startup
+     - 1.6142
+     - slow
+     - 1.6142
+     - the same
+     - us
+   * - model_agreement
+     - 0.0074218
+     - tt
+     - 0.0074218
+     - the same
+     - %
+   * - dropout_mismatch
+     - 1.7785
+     - slow temp=85 vdd=2.1
+     - 1.7785
+     - the same
+     - V
+   * - ramp_output
+     - 1.816
+     - fast_passives_high
+     - 1.816
+     - the same
+     - V
+   * - ramp_bias
+     - 0
+     - slow
+     - 0
+     - the same
+     - us
+   * - trim_step_min
+     - 0.46361
+     - slow
+     - 0.46315
+     - fast_low
+     - %
+   * - trim_step_max
+     - 0.53319
+     - tt
+     - 0.5334
+     - slow_high
+     - %
+   * - input_high_true
+     - 1
+     - slow temp=85 vdd=2.1
+     - 1
+     - the same
+     - 
+   * - input_high_complement
+     - 7.88e-10
+     - fast_passives_high temp=-40 vdd=3.6
+     - 7.88e-10
+     - the same
+     - 
+   * - input_low_true
+     - 2.53e-09
+     - fast_passives_high temp=-40 vdd=3.6
+     - 2.53e-09
+     - the same
+     - 
+   * - input_low_complement
+     - 1
+     - slow temp=85 vdd=2.1
+     - 1
+     - the same
+     - 
+   * - input_offset
+     - 2.9678
+     - fast vdd=3.6
+     - 2.9678
+     - the same
+     - mV
+   * - undershoot_low_supply
+     - 13.612
+     - fast vdd=2.1
+     - 13.612
+     - the same
+     - mV
+   * - floating_output_low_supply
+     - 8.33e-05
+     - fast vdd=2.1
+     - 8.33e-05
+     - the same
+     - V
+   * - trim_step_max_high_supply
+     - 0.5334
+     - slow vdd=3.6
+     - 0.5334
+     - the same
+     - %
+   * - model_undershoot
+     - 9.6749
+     - tt
+     - 9.6749
+     - the same
+     - mV
+   * - model_trim
+     - 44.245
+     - slow_passives_low
+     - 81.585
+     - fast_low
+     - uV
+   * - model_trim_low_supply
+     - 81.585
+     - fast vdd=2.1
+     - 81.585
+     - the same
+     - uV
+   * - trimmed_error
+     - 4.5641
+     - tt vdd=2.1
+     - 4.5641
+     - the same
+     - mV
+   * - disabled_current_typical
+     - 0.001636
+     - tt
+     - 0.001636
+     - the same
+     - uA
+   * - disabled_current
+     - 0.0078663
+     - fast
+     - 0.0078663
+     - the same
+     - uA
+   * - reverse_peak
+     - 6.7178
+     - slow
+     - 6.7178
+     - the same
+     - uA
+   * - reverse_held
+     - 619
+     - fast
+     - 619
+     - the same
+     - nA
+   * - floating_output
+     - 6.05e-05
+     - fast
+     - 8.33e-05
+     - fast_low
+     - V
+   * - pin_current
+     - 0.79428
+     - fast_passives_high temp=-40 vdd=3.6
+     - 0.79428
+     - the same
+     - uA
+   * - trim_excursion
+     - 0.361
+     - fast_passives_high
+     - 0.361
+     - the same
+     - mV
+   * - startup_input_current
+     - 34.785
+     - slow_passives_low
+     - 34.785
+     - the same
+     - mA
+   * - power_up_input_current
+     - 37.694
+     - fast
+     - 37.694
+     - the same
+     - mA
+   * - restart_input_current
+     - 39.131
+     - fast
+     - 39.131
+     - the same
+     - mA
+   * - enable_pulse_fall
+     - 25.247
+     - tt
+     - 25.247
+     - the same
+     - mV
+   * - enable_pulse_fall_corners
+     - 42.964
+     - slow
+     - 42.964
+     - the same
+     - mV
+   * - softstart_asleep
+     - 7.84e-05
+     - fast_passives_high
+     - 7.84e-05
+     - the same
+     - uA
+   * - startup_output
+     - 1.7885
+     - slow
+     - 1.7885
+     - the same
+     - V
+   * - quiescent_asleep
+     - 31.784
+     - tt
+     - 31.784
+     - the same
+     - uA
+
+Dropout over mismatch
+---------------------
+
+Row dropout_mismatch holds the output at 2.1 V in and 10 mA to at least 1.764 V over 40 mismatch draws with fixed seeds, at slow and fast, each at -40 C and 85 C (``dropout``). In the sign-off run that gives the datasheet's electrical characteristics the worst draw reads 1.7785 V at slow and 85 C, 1.7797 V at slow and -40 C, 1.7813 V at fast and 85 C and 1.7823 V at fast and -40 C, each above 1.764 V. The plan quoted a loss of about 6 mV in the worst draw at slow and 85 C with the pins and rails work. Comparing the same draws before and after that work showed that it came from a new order of the draws, not from the circuit: with each device's draw held, the two circuits agree within 17 uV (``doc/failures/bench-dropout-mismatch-draw-order.md``). The latch's devices, added to bias ahead of the amplifier, moved the draws once more, so this run's worst draws are not the note's; the note's last paragraph gives them.

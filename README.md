@@ -18,7 +18,7 @@ trim ─►│ control ├───►│ bias       ├───►│ error_am
 
 The error amplifier has two stages. An NMOS pair with cascodes drives a PMOS mirror, and the gain of that stage is set by a res_high_po resistor RL against a replica of the d2 level, so it follows a ratio of two resistors over corner and temperature. A diode-connected native NMOS shifts d2 down into the common-source driver MCS, and a twin native diode on the mirror's diode side keeps the pair balanced. MCS works into MD, one finger of the pass device, so the pass current is 300 times the driver current. There is no Miller capacitor, because the output pole is dominant at every load.
 
-Around that loop, the bias block holds a soft start that charges the output in about 70 us from the level where it stands, timed by a res_high_po resistor and a MIM capacitor and injecting current into the divider while its ramp lies below half of vref. The pass stage keeps MP and MD in an n-well held at the higher of vin and vout and turns MP off when vin falls below vout. The control block pulls every open input pin low without bias, and the divider's trim tree takes its code in Gray order, so a one-code write changes one pin.
+Around that loop, the bias block holds a soft start that charges the output in about 70 us from the level where it stands, timed by a res_high_po resistor and a MIM capacitor and injecting current into the divider while its ramp lies below half of vref. Once the ramp is well past half, a latch puts the soft start to sleep until en next rises. The pass stage keeps MP and MD in an n-well held at the higher of vin and vout and turns MP off when vin falls below vout. The control block pulls every open input pin low without bias, and the divider's trim tree takes its code in Gray order, so a one-code write changes one pin.
 
 The error amplifier is drawn by `layout/error_amp.py` and simulated in every bench as Magic's extraction with RL's edge capacitance added. The other blocks are simulated as schematics with estimated wire loads.
 
@@ -28,48 +28,54 @@ kontra-rail has no clocked or synthesised logic. en and trim drive transistor bu
 
 ## Results
 
-One `signoff run signoff/kontra_rail.toml` gives the figures below, and it ends in SIGNOFF PASS. It covers the three locked corners (tt 3.3 V 27 C, ss 2.1 V -40 C, ff 3.6 V 85 C) and four more crossings (ss at 3.6 V, ff at 2.1 V, and each process corner with the opposite resistor and capacitor corner). In that run the error amplifier is Magic's extraction of its drawn layout with RL's edge capacitance, and the control, bias, pass stage and divider are schematics with estimated wire loads. Worst is the worst value over all seven corners, with its corner. Limits marked (project) are the project's own rows, judged in the same run.
+One `signoff run signoff/kontra_rail.toml` gives the figures below, and it ends in SIGNOFF PASS. It covers five corners: the three locked ones (tt 3.3 V 27 C, ss 2.1 V -40 C, ff 3.6 V 85 C) and each process corner with the opposite resistor and capacitor corner (ss with low and ff with high passives). Five rows also run ff at 2.1 V or ss at 3.6 V, the two supply crossings that the five corners leave out, by naming that supply end, and the rows that the specification sets at 2.1 V or at both supply ends name them too. In that run the error amplifier is Magic's extraction of its drawn layout with RL's edge capacitance, and the control, bias, pass stage and divider are schematics with estimated wire loads. Worst is the worst value over the five corners and the conditions each row names, with its corner. Limits marked (project) are the project's own rows, judged in the same run.
 
 | Figure | Limit | Typical (tt) | Worst | Unit |
 |---|---|---|---|---|
-| Output at 1 mA, trim code 0 | 1.782 to 1.818 (tt), 1.76 to 1.84 | 1.8019 | 1.7956 (ss) to 1.8044 (ff) | V |
-| Output before trim, 2.1 V in, 1 mA, 40 mismatch draws | 1.76 to 1.84 | 1.790 to 1.802 | 1.7885 (ss) | V |
-| Output at 2.1 V in and 10 mA | at least 1.764 | 1.788 to 1.790 | 1.785 (ss, low passives, 85 C) | V |
-| Phase margin, 10 uA to 10 mA, 10 mOhm to 0.3 Ohm | at least 50 | 81.1 | 80.0 (ff, -40 C, 10 mA) | deg |
+| Output at 1 mA, trim code 0 | 1.782 to 1.818 (tt), 1.76 to 1.84 | 1.8020 | 1.7957 (ss) to 1.8045 (ff) | V |
+| Output before trim, 2.1 V in, 1 mA, 40 mismatch draws | 1.76 to 1.84 | 1.7890 to 1.8027 | 1.7874 (ss) to 1.8034 (ff) | V |
+| Output at 2.1 V in and 10 mA | at least 1.764 | 1.7878 to 1.7895 | 1.7847 (ss, low passives, 85 C) | V |
+| Output at 2.1 V in and 10 mA, 40 mismatch draws at ss and ff, -40 C and 85 C | at least 1.764 (project) | | 1.7785 (ss, 85 C) | V |
+| Phase margin, 10 uA to 10 mA, 10 mOhm to 0.3 Ohm | at least 50 | 81.0 | 79.9 (ff, -40 C, 10 mA) | deg |
 | Undershoot, 0.1 to 10 mA in 1 us | at most 40 | 9.7 | 13.6 (ff, 2.1 V) | mV |
-| Supply rejection at 10 kHz, 3.3 V, 10 mA | at least 40 | 48.6 | 47.8 (ff, high passives) | dB |
-| Supply rejection at 100 kHz (stretch) | at least 30 | 42.6 | 41.4 (ff, high passives) | dB |
-| Quiescent current, 3.3 V, no load | at most 80 | 41.0 | | uA |
-| Start-up to 2 % after enable, no load and 10 mA (stretch) | at most 100 | 69.8 | 94.6 (ff, high passives) | us |
-| Bias start-up after enable | at most 20 | 0.88 | 1.63 (ss) | us |
+| Supply rejection at 10 kHz, 3.3 V, 10 mA | at least 40 | 48.6 | 47.7 (ff, high passives) | dB |
+| Supply rejection at 100 kHz (stretch) | at least 30 | 42.4 | 41.1 (ff, high passives) | dB |
+| Quiescent current, 3.3 V, no load, from an en edge with the soft start asleep | at most 80, and at most 33 (project) | 31.8 | | uA |
+| Soft start's own current once asleep | at most 0.5 (project) | 0.00006 | 0.00008 (ff, high passives) | uA |
+| Output at 10 mA once the soft start sleeps | 1.76 to 1.84 (project) | 1.7961 | 1.7885 (ss) to 1.7981 (ff) | V |
+| Start-up to 2 % after enable, no load and 10 mA (stretch) | at most 100 | 70.5 to 71.2 | 96.2 (ff, high passives) | us |
+| Bias start-up after enable | at most 20 | 0.89 | 1.61 (ss) | us |
 | Systematic input offset at 1 mA, 2.1 V and 3.6 V in | -5 to 5 | -2.1 to 1.9 | 3.0 (ff, 3.6 V) | mV |
 | Trim step, codes -8 to +7 | 0.3 to 0.7 | 0.46 to 0.53 | 0.46 to 0.53 | % |
-| Output after trim, 2.1 V in, 1 mA, 40 mismatch draws | at most 6.3 (project) | 0.08 to 4.23 | 4.60 (ff) | mV |
-| Input current above the load during start-up, no load and 10 mA | at most 40 (project) | 28.0 | 35.2 (ss, low passives) | mA |
-| Output fall after a 5 us low pulse on en, 10 mA, beyond its level when en returns | at most 35 at tt (project) | 27.4 | | mV |
-| Supply current while disabled | at most 0.1, tt only (project), and at most 1 (project) | 0.0016 | 0.0073 (ff) | uA |
+| Output after trim, 2.1 V in, 1 mA, 40 mismatch draws | at most 6.3 (project) | 0.38 to 4.56 | 4.56 (tt) | mV |
+| Input current above the load during start-up, no load and 10 mA | at most 40 (project) | 27.5 | 34.8 (ss, low passives) | mA |
+| Input current above the load on a 100 us supply ramp with en tied to vin, no load and 10 mA | at most 40 (project) | 32.0 | 37.7 (ff) | mA |
+| Input current above the load on a restart after en low for 100 us, 10 mA | at most 40 (project) | 30.5 | 39.1 (ff) | mA |
+| Output fall after a 5 us low pulse on en, 10 mA, beyond its level when en returns | at most 35 at tt (project), and at most 60 (project) | 25.2 | 43.0 (ss) | mV |
+| Supply current while disabled | at most 0.1 at tt (project), and at most 1 (project) | 0.0016 | 0.0079 (ff) | uA |
 | Output with en and trim open, vin ramping in 100 us and 10 ms | at most 100 (project) | 0.010 | 0.083 (ff, 2.1 V) | mV |
 | Current into en or a trim pin held at vin, 2.1 V and 3.6 V, -40 C and 85 C | at most 1 (project) | 0.10 to 0.69 | 0.79 (ff, 3.6 V, -40 C) | uA |
 | Output outside the two codes' levels on a one-code trim step, pins up to 1 us apart | at most 2 (project) | 0.33 | 0.36 (ff, high passives) | mV |
-| Current out of vin, vin falling from 3.3 V to 0 in 10 us, 1 mA | at most 1000 (project) | 5.6 | 6.2 (ff, high passives) | uA |
+| Current out of vin, vin falling from 3.3 V to 0 in 10 us, 1 mA | at most 1000 (project) | 6.1 | 6.7 (ss) | uA |
 | Current out of vin, vout held at 1.8 V, vin at 0 and 1.0 V | at most 1000 (project) | 99.8 | 619 (ff) | nA |
 | Model undershoot against the transistors' | at most 20 (tt) | 0.007 | 0.55 (ss) | % |
 | Model's own undershoot, 0.1 to 10 mA in 1 us | at most 40 at tt (project) | 9.67 | 13.60 (ff, 2.1 V) | mV |
-| Model against transistors at the 16 trim codes, 1 mA | at most 900 (project) | 4.1 | 77.1 (ff, 2.1 V) | uV |
-| Soft-start time, enable until the ramp passes half of vref | | 68.1 | 49.9 (ss, low passives) to 91.7 (ff, high passives) | us |
-| Line regulation, 2.1 V to 3.6 V at 1 mA | | 4.0 | 4.3 (ff) | mV/V |
+| Model against transistors at the 16 trim codes, 1 mA | at most 900 (project) | 3.4 | 81.6 (ff, 2.1 V) | uV |
+| Soft-start time, enable until the ramp passes half of vref by 1 mV | | 69.7 | 51.3 (ss, low passives) to 93.6 (ff, high passives) | us |
+| Line regulation, 2.1 V to 3.6 V at 1 mA | | 4.0 | 4.4 (ff) | mV/V |
 | Load regulation, 0.1 to 10 mA | | 9.7 | 13.6 (ff, 2.1 V) | mV |
+| Load regulation, no load to 10 mA | | 14.8 | 18.2 (ff, high passives) | mV |
 | Current limit, output shorted | | 62.6 | 37.4 (ss) to 79.5 (ff) | mA |
 
-The output after trim is the distance from 1.8 V of the code that `trim_search` picks from all 16 in one run of each draw, and every draw picked code 0 or +1. Its limit is half of the 0.7 % step that trim_step_max admits. The model rows come from the `model` bench. model_agreement and the model's own undershoot are judged at tt and printed at every corner (the worst column gives the worst of those prints), and the trim comparison is judged at every corner. The current out of vin with the output held is clipped at zero where current flows into vin, and its largest value is the pass device's leakage with 1.8 V across it. Load regulation equals the undershoot at every corner, so the undershoot figure is the static drop after the step and the output never dips below it. Load regulation from no load is not in that run. The function bench at tt (`signoff sim signoff/kontra_rail.toml function --corner tt`, run separately) reads 1.8109 V with no load, 1.8057 V at 0.1 mA and 1.7960 V at 10 mA, so the output falls 14.8 mV from no load to 10 mA.
+The output after trim is the distance from 1.8 V of the code that `trim_search` picks from all 16 in one run of each draw, and every draw picked code 0 or +1. Its limit is half of the 0.7 % step that trim_step_max admits. The model rows come from the `model` bench. model_agreement and the model's own undershoot are judged at tt and printed at every corner (the worst column gives the worst of those prints), and the trim comparison is judged at every corner. The current out of vin with the output held is clipped at zero where current flows into vin, and its largest value is the pass device's leakage with 1.8 V across it. Load regulation from 0.1 mA equals the undershoot at every corner, so the undershoot figure is the static drop after the step and the output never dips below it. Load regulation from no load comes from the function bench of the same run, which reads 1.8109 V with no load, 1.8057 V at 0.1 mA and 1.7961 V at 10 mA at tt.
 
-Before the soft start, the pin pull-downs, the Gray-coded trim tree, the switched pass well and the reverse block were added, the sign-off run of the circuit then gave 29.5 uA of quiescent current, 31.8 us of start-up at tt and 59.2 us at the slow corner, and an input current peak after enable of 126 mA at tt and 189 mA at ss, 3.6 V, -40 C. `doc/design_review.rst` gives the cases that led to those blocks with the runs that show each fixed.
+The quiescent current is the input less the output current, averaged 250 us to 300 us after en rises, when the soft start has gone to sleep. Before the soft start, the pin pull-downs, the Gray-coded trim tree, the switched pass well and the reverse block were added, the sign-off run of the circuit then gave 29.5 uA of quiescent current, 31.8 us of start-up at tt and 59.2 us at the slow corner, and an input current peak after enable of 126 mA at tt and 189 mA at ss, 3.6 V, -40 C. With those blocks and the soft start awake the quiescent current was 41.0 uA, read from an operating point with en high. `doc/design_review.rst` gives the cases that led to those blocks and to the soft start's sleep with the runs that show each fixed, and the sleep current block by block.
 
 The amplifier alone is judged by `signoff run signoff/error_amp.toml` (DRC, LVS, extraction and one row), which ends in SIGNOFF PASS. Its gain from fb to pg at 10 Hz, with the pass stage on pg and 1 mA of load, must lie between 33.0 and 35.8 dB. The extracted amplifier gives 34.45 dB at tt, 33.43 dB at the slow corner and 34.43 dB at the fast one.
 
-Four planted faults are caught by the faults checks. The missing twin sink (MLD left out of the schematic and the layout) is caught by input_offset at -15.6 to -9.3 mV. The current cap cut tenfold in the schematic and the layout is caught by the model's own undershoot, 423 mV at tt, while model_agreement still passes because the model and the transistors fall together. The en pull-down left out of the control block (the enable buffer written without it) is caught by floating_output, whose output reaches 1.806 V at fast_low with en open. The missing contact column of one pair finger's drain is caught by LVS in `signoff/error_amp.toml`.
+Five planted faults are caught by the faults checks. The missing twin sink (MLD left out of the schematic and the layout) is caught by input_offset at -15.6 to -9.3 mV. The current cap cut tenfold in the schematic and the layout is caught by the model's own undershoot, 423 mV at tt, while model_agreement still passes because the model and the transistors fall together. The en pull-down left out of the control block (the enable buffer written without it) is caught by floating_output, whose output reaches 1.814 V at fast_passives_high with en open. The amplifier's hold left to the soft start's copy, so that the loop opens once the copy sleeps, is caught by startup_output on the short `asleep` bench, whose output at 10 mA falls to 0.980 V at tt and 0.712 V (ss, low passives) at worst. The missing contact column of one pair finger's drain is caught by LVS in `signoff/error_amp.toml`.
 
-`signoff/pending`, which CI prints, lists what is not built yet: the model's half of three review cases (a dynamic agreement figure, a path from vin, and unknown pins), the output's lag behind the soft start that PR1's run names, the three cases of the review of the plan for the whole macro, the amplifier's shifter sinks drawn side by side, the drawn macro with its LEF, a model that follows vin and the new pin behaviour, and the capless variant.
+`signoff/pending`, which CI prints, lists what is not built yet: the model's half of three review cases (a dynamic agreement figure, a path from vin, and unknown pins), the output's lag behind the soft start that PR1's run names, the three cases of the review of the plan for the whole macro, the amplifier's shifter sinks drawn side by side, the drawn macro with its LEF, a model that follows vin and the new pin behaviour, and the capless variant. Two rows say where the plan, which lies outside the project, still quotes figures that no longer hold.
 
 ## Layout of the error amplifier
 
@@ -126,7 +132,7 @@ Run the project's own tests (the measurement scripts against signals with known 
 
     make check
 
-`make sim BENCH=loop CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off on both configurations, as CI does with `.ci/run`. `make model CORNER=tt` characterises the model at one corner and holds it to the transistors, and `make datasheet` runs the datasheet's benches (15 `signoff sim` runs, three at a time, about 16 minutes) and redraws `doc/curve_*.png` with `doc/datasheet_plots.py`, installing matplotlib with pip when it is missing.
+`make sim BENCH=loop CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off on both configurations, as CI does with `.ci/run`. `make model CORNER=tt` characterises the model at one corner and holds it to the transistors, and `make datasheet` runs the datasheet's benches (18 `signoff sim` runs, three at a time, about 7 minutes) and redraws `doc/curve_*.png` with `doc/datasheet_plots.py`, installing matplotlib with pip when it is missing.
 
 `make layout` draws the error amplifier into `build/gds/error_amp.gds` with KLayout's Python module, extracts it with `signoff extract` and adds RL's edge capacitance, giving `build/pex/error_amp.spice`, the netlist that every bench simulates. `make`, `make sim` and `make signoff` run it first, and it redraws and re-extracts only when `layout/error_amp.py`, `layout/edge_caps.py` or `signoff/error_amp.toml` has changed since the last build. Before it draws, it stops with the missing path if `$PDK_ROOT/sky130A` does not exist (`PDK_ROOT` defaults to `/opt/pdk`, as in CI). `make layout-png` renders the GDS into `doc/error_amp_layout.png` with KLayout.
 

@@ -20,3 +20,5 @@ With the draws held, the circuit after the work gives the same output at dropout
 The remaining shift at 85 C is leakage. With the draws held at slow and 85 C, turning the injection mirror MIF and MIT fully off raises the output by 3.7 uV, and turning MRS, MRB and MRD off raises it by 3.5 uV. Neither was changed.
 
 When you compare mismatch runs across a netlist change, compare the per-device draws, not the sample numbers.
+
+The sleep latch and the ramp's start added devices to bias again, ahead of the amplifier, so the draws moved once more. In the sign-off run of the circuit with the latch (row dropout_mismatch), the worst draw reads 1.7785 V at slow and 85 C (sample 37), 1.7797 V at slow and -40 C, 1.7813 V at fast and 85 C and 1.7823 V at fast and -40 C. Those draws were not held against the earlier ones.
