@@ -69,7 +69,7 @@ One `signoff run signoff/kontra_rail.toml` gives the figures below, and it ends 
 
 The output after trim is the distance from 1.8 V of the code that `trim_search` picks from all 16 in one run of each draw, and every draw picked code 0 or +1. Its limit is half of the 0.7 % step that trim_step_max admits. The model rows come from the `model` bench. model_agreement and the model's own undershoot are judged at tt and printed at every corner (the worst column gives the worst of those prints), and the trim comparison is judged at every corner. The current out of vin with the output held is clipped at zero where current flows into vin, and its largest value is the pass device's leakage with 1.8 V across it. Load regulation from 0.1 mA equals the undershoot at every corner, so the undershoot figure is the static drop after the step and the output never dips below it. Load regulation from no load comes from the function bench of the same run, which reads 1.8109 V with no load, 1.8057 V at 0.1 mA and 1.7961 V at 10 mA at tt.
 
-The quiescent current is the input less the output current, averaged 250 us to 300 us after en rises, when the soft start has gone to sleep. Before the soft start, the pin pull-downs, the Gray-coded trim tree, the switched pass well and the reverse block were added, the sign-off run of the circuit then gave 29.5 uA of quiescent current, 31.8 us of start-up at tt and 59.2 us at the slow corner, and an input current peak after enable of 126 mA at tt and 189 mA at ss, 3.6 V, -40 C. With those blocks and the soft start awake the quiescent current was 41.0 uA, read from an operating point with en high. `doc/design_review.rst` gives the cases that led to those blocks and to the soft start's sleep with the runs that show each fixed, and the sleep current block by block.
+The quiescent current is the input less the output current, averaged 240 us to 290 us after en rises, when the soft start has gone to sleep. Before the soft start, the pin pull-downs, the Gray-coded trim tree, the switched pass well and the reverse block were added, the sign-off run of the circuit then gave 29.5 uA of quiescent current, 31.8 us of start-up at tt and 59.2 us at the slow corner, and an input current peak after enable of 126 mA at tt and 189 mA at ss, 3.6 V, -40 C. With those blocks and the soft start awake the quiescent current was 41.0 uA, read from an operating point with en high. `doc/design_review.rst` gives the cases that led to those blocks and to the soft start's sleep with the runs that show each fixed, and the sleep current block by block.
 
 The amplifier alone is judged by `signoff run signoff/error_amp.toml` (DRC, LVS, extraction and one row), which ends in SIGNOFF PASS. Its gain from fb to pg at 10 Hz, with the pass stage on pg and 1 mA of load, must lie between 33.0 and 35.8 dB. The extracted amplifier gives 34.45 dB at tt, 33.43 dB at the slow corner and 34.43 dB at the fast one.
 

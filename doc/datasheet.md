@@ -106,11 +106,11 @@ Every figure in this section comes from one `signoff run signoff/kontra_rail.tom
 | Phase margin | 10 uA to 10 mA, 10 mOhm and 0.3 Ohm ESR, -40 C and 85 C | 79.9 | 81.0 to 125.6 | 125.6 | at least 50 | deg | loop |
 | Supply rejection at 10 kHz | 3.3 V in, 10 mA | 47.7 | 48.6 | 49.5 | at least 40 | dB | psrr |
 | Supply rejection at 100 kHz | 3.3 V in, 10 mA | 41.1 | 42.4 | 43.8 | at least 30 (stretch) | dB | psrr |
-| Quiescent current | 3.3 V in, no load, 250 us to 300 us after en rises, soft start asleep, tt only | | 31.8 | | at most 80, and at most 33 (project) | uA | iq |
+| Quiescent current | 3.3 V in, no load, 240 us to 290 us after en rises, soft start asleep, tt only | | 31.8 | | at most 80, and at most 33 (project) | uA | iq |
 | Quiescent current at the other corners | as above, at each corner's input, separate `signoff sim` runs | 21.8 | | 41.8 | | uA | iq |
-| Soft start's own current once asleep | the copy of vref, 250 us to 300 us after en rises, no load and 10 mA | 0.00003 | 0.00006 | 0.00008 | at most 0.5 (project) | uA | startup |
+| Soft start's own current once asleep | the copy of vref, 240 us to 290 us after en rises, no load and 10 mA | 0.00003 | 0.00006 | 0.00008 | at most 0.5 (project) | uA | startup |
 | Soft start asleep after enable | en rising until the latch sets, no load and 10 mA | 98.4 | 155.3 | 200.3 | | us | startup |
-| Output once the soft start sleeps | 10 mA, 250 us to 300 us after en rises | 1.7885 | 1.7961 | 1.7981 | 1.76 to 1.84 (project) | V | asleep |
+| Output once the soft start sleeps | 10 mA, 240 us to 290 us after en rises | 1.7885 | 1.7961 | 1.7981 | 1.76 to 1.84 (project) | V | asleep |
 | Supply current while disabled | en low, output discharged, no load | 0.0009 | 0.0016 | 0.0079 | at most 0.1, tt only (project), and at most 1 (project) | uA | disable |
 | Start-up time | enable to within 2 % of the final output, no load and 10 mA | 57.4 | 70.5 to 71.2 | 96.2 | at most 100 (stretch) | us | startup |
 | Soft-start time | enable until the ramp passes half of vref by 1 mV, no load and 10 mA | 51.3 | 69.7 | 93.6 | | us | startup |
