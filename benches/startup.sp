@@ -79,7 +79,7 @@ measure_settle bias_load 10u 250u 300u 0.1 0.03 0.2 bias_settle_us
 
 * soft-start time, from enable until the ramp last rises 1 mV above half of vref, where the injection
 * ends. At the enable edge both stand at 0 V, a few uV apart, and the 1 mV keeps that tie from reading
-* as a ramp that starts above half; the ramp takes 0.1 us to 0.2 us to rise by it.
+* as a ramp that starts above half; the ramp takes 0.08 us to 0.16 us to rise by it.
 let st_half_open = v(xopen.xbias.half) + 1m
 let st_half_load = v(xload.xbias.half) + 1m
 measure_crossing v(xopen.xbias.ramp) st_half_open 10u 300u softstart_us
