@@ -20,7 +20,8 @@ vsense_out vout vout_cap 0
 cout vout_cap esr_node 1u
 resr esr_node 0 0.1
 
-* blocks wired as in the top cell, with the bias block's supply and output sensed
+* blocks wired as in the top cell, with the bias block's supply and output sensed. This copy repeats
+* ip/kontra_rail.spice, so the budget below is given only while its total matches the top cell's.
 rref_blocks ref_source vref_blocks 10k
 ren_blocks en_source en_blocks 1k
 vsense_bias vin vin_bias 0
@@ -52,21 +53,25 @@ tran 0.5u 300u
 * input less output current, once the soft start has gone to sleep
 let ground_current = i(vsense_dut) - i(vsense_out)
 measure_average ground_current 250u 300u 1e6 iq_ua v(vout) 1.7 1.9
-measure_average i(vsense_bias) 250u 300u 1e6 bias_current_ua v(vout_blocks) 1.7 1.9
+
+* every block figure is refused unless the copy draws the top cell's current within 1 %, so a copy
+* that has fallen behind a change of the top cell gives no budget
+let blocks_ground = i(vsense_bias) + i(vsense_control) + i(vsense_amp) + i(vsense_pass) - i(vsense_cap)
+let blocks_share = blocks_ground/ground_current
+measure_average i(vsense_bias) 250u 300u 1e6 bias_current_ua blocks_share 0.99 1.01
 
 * soft start's share: the bias block's supply less its core, whose two branches and output
 * mirror carry 1.5, 1.5 and 2 units of the 2 uA sent on ib, so 2.5 times ib
 let softstart_supply = i(vsense_bias) - 2.5*i(vsense_ib)
-measure_average softstart_supply 250u 300u 1e6 softstart_share_ua v(vout_blocks) 1.7 1.9
+measure_average softstart_supply 250u 300u 1e6 softstart_share_ua blocks_share 0.99 1.01
 
 * the sleep budget block by block; the pass stage's own share is its input current less what
 * reaches the output, which goes into the divider and the capacitor
-measure_average i(vsense_amp) 250u 300u 1e6 amp_current_ua v(vout_blocks) 1.7 1.9
-measure_average i(vsense_control) 250u 300u 1e6 control_current_ua v(vout_blocks) 1.7 1.9
-measure_average i(vsense_divider) 250u 300u 1e6 divider_current_ua v(vout_blocks) 1.7 1.9
+measure_average i(vsense_amp) 250u 300u 1e6 amp_current_ua blocks_share 0.99 1.01
+measure_average i(vsense_control) 250u 300u 1e6 control_current_ua blocks_share 0.99 1.01
+measure_average i(vsense_divider) 250u 300u 1e6 divider_current_ua blocks_share 0.99 1.01
 let pass_own = i(vsense_pass) - i(vsense_divider) - i(vsense_cap)
-measure_average pass_own 250u 300u 1e6 pass_stage_current_ua v(vout_blocks) 1.7 1.9
-let blocks_ground = i(vsense_bias) + i(vsense_control) + i(vsense_amp) + pass_own + i(vsense_divider)
-measure_average blocks_ground 250u 300u 1e6 blocks_total_ua v(vout_blocks) 1.7 1.9
+measure_average pass_own 250u 300u 1e6 pass_stage_current_ua blocks_share 0.99 1.01
+measure_average blocks_ground 250u 300u 1e6 blocks_total_ua blocks_share 0.99 1.01
 .endc
 .end
