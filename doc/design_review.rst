@@ -234,7 +234,7 @@ Once every row held on the extracted amplifier, the regulator was reviewed as bu
      - With en and the trim pins open (10 GOhm to gnd) and vin rising in 100 us, the input PMOS gates coupled en up to 2.09 V at tt, and the regulator turned on and regulated at 1.80 V.
      - An open pin turns the part on
      - A stack of twelve 0.42 um by 20 um thick-oxide NMOS from each pin to gnd, gates at vin, so it needs no bias, and a 12 um by 12 um MIM capacitor on each pin, which holds it down while vin is still below the stack's threshold (``doc/failures/control-open-pin-coupling.md``).
-     - ``floating`` at every corner, 100 us and 10 ms ramps: the output's highest level is 3.9 uV to 83 uV (row floating_output, at most 0.1 V), and the open pins peak at 0.06 V to 0.21 V. ``pins`` prints each pin's current with the pin at vin: 0.08 uA to 0.79 uA at 2.1 V and 3.6 V, -40 C and 85 C (row pin_current, at most 1 uA). The planted fault ``tests/faults/en_pull_down_missing.patch`` leaves out en's stack and capacitor, and the faults check catches it on floating_output at 1.814 V (fast_low), 7 of 14 points outside.
+     - ``floating`` at every corner, 100 us and 10 ms ramps: the output's highest level is 3.9 uV to 83 uV (row floating_output, at most 0.1 V), and the open pins peak at 0.06 V to 0.21 V. ``pins`` prints each pin's current with the pin at vin: 0.08 uA to 0.79 uA at 2.1 V and 3.6 V, -40 C and 85 C (row pin_current, at most 1 uA). The planted fault then left out en's stack and capacitor alone, and the faults check caught it on floating_output at 1.814 V (fast_low), 7 of 14 points outside. Since the five pins share one buffer cell, the fault (``tests/faults/pin_pull_down_missing.patch``) leaves the pull-down out of that cell; its catch over the five corners is in the README.
    * - LF4
      - vin falling from 3.3 V to 0 in 10 us at 1 mA, enabled: 325 mA flowed from vout back out of vin through MP and its forward-biased drain-to-well junction.
      - Reverse current and substrate injection at every power-down
