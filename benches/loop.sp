@@ -34,6 +34,11 @@ cout vout esr_node 1u
 resr esr_node 0 {esr}
 iload vout 0 {iload}
 
+* A starting guess for the operating point. At tt, -40 C and 10 uA the solver's gmin and source
+* stepping fail without it, and its fallback, a short transient, stops with the output at 0.31 V.
+* The guess is released once the solver has converged, so the point it finds is the circuit's own.
+.nodeset v(vout)=1.8 v(top)=1.8 v(fb)=1.2
+
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/measure )
 * keep the operating point, because a script call leaves its own empty circuit behind
