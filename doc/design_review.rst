@@ -311,7 +311,7 @@ The plan for putting the soft start to sleep once the output is up was reviewed 
      - The set condition held while the soft start woke. After en low for 100 us at 10 mA the output is near 0.77 V and the ramp is preset to a third of it. When en returns, half of vref is still near 0 V while the copy wakes, so the ramp reads above half, the latch would set at once and release the amplifier before the copy is up.
      - Breaks the 40 mA row on a restart
      - The set is armed by hold's release, which follows ready, so it cannot act before the copy of vref is up, and it needs the ramp past the detector's trip, above any preset level (a third of 1.8 V is 0.6 V). The clear is dominant: while en is low, xmlc pulls sleep to ground and hold is high, which turns off the set path's top device xmse1. The latch wakes on the next rising edge of en with the ramp preset to a third of vout by xmrp.
-     - ``startup`` restart case: en low for 100 us at 10 mA, then high, every corner: 20.1 mA (slow) to 39.1 mA (fast), 30.5 mA at tt, above the load (row restart_input_current, at most 40 mA).
+     - ``startup`` restart case: en low for 100 us at 10 mA, then high, every corner: 20.1 mA (slow) to 37.0 mA (fast), 31.1 mA at tt, above the load (row restart_input_current, at most 40 mA).
    * - SR3
      - The iq row had no room below the soft start's whole current. The copy's OTA tail, the copy resistor, the comparator tails, ready and the hold pull-up drew about 9 uA, and switching the copy off at ota_out alone would leave the OTA tail and the pull-up drawing.
      - Leaves the sleeping figure above its budget
@@ -321,9 +321,9 @@ The plan for putting the soft start to sleep once the output is up was reviewed 
      - The iq bench never exercised the latch. It tied en to vin and started from a DC operating point, where a level-set latch is already asleep and an edge-set one takes either state, so a latch that failed to set would read low.
      - A latch that never sets passes
      - ``iq`` holds en low until 10 us and averages the input less the output current over 250 us to 300 us of the run, 240 us to 290 us after en rises. ``startup`` prints the soft start's own current after start-up, the copy's current read as top's voltage over its nominal 600 kOhm, and the time of the set.
-     - ``startup`` at every corner: 0.00003 uA to 0.00008 uA of the copy's current after start-up (row softstart_asleep, at most 0.5 uA). The latch sets 98.4 us (slow_passives_low) to 200.3 us (fast_passives_high), 155.3 us at tt, after en rises. startup also prints the output once the soft start sleeps, 1.8093 V unloaded and 1.7961 V at 10 mA at tt, but refuses it outside 1.7 V to 1.9 V. The short ``asleep`` bench runs one regulator at 10 mA from an en edge and gives the output 240 us to 290 us after it, refused only if the latch has not set: 1.7885 V (slow) to 1.7981 V (fast), 1.7961 V at tt (row startup_output, 1.76 V to 1.84 V). One planted fault leaves hold to the copy's amplifier, as before the latch (``tests/faults/hold_left_to_copy.patch``): once the copy sleeps, ready falls, the amplifier's bias line is grounded and the loop opens, and the asleep bench's output falls to 0.980 V at tt and 0.712 V to 1.259 V over the corners (``signoff sim`` of the asleep bench on a patched copy), which row startup_output catches (``doc/failures/bench-fault-aim-guarded-output.md``).
+     - ``startup`` at every corner: 0.00003 uA to 0.00008 uA of the copy's current after start-up (row softstart_asleep, at most 0.5 uA). The latch sets 98.4 us (slow_passives_low) to 200.3 us (fast_passives_high), 155.3 us at tt, after en rises. startup also prints the output once the soft start sleeps, 1.8093 V unloaded and 1.7961 V at 10 mA at tt, but refuses it outside 1.7 V to 1.9 V. The short ``asleep`` bench runs one regulator at 10 mA from an en edge and gives the output 240 us to 290 us after it, refused only if the latch has not set: 1.7885 V (slow) to 1.7981 V (fast), 1.7961 V at tt (row startup_output, 1.76 V to 1.84 V). One planted fault leaves hold to the copy's amplifier, as before the latch (``tests/faults/hold_left_to_copy.patch``): once the copy sleeps, ready falls, the amplifier's bias line is grounded and the loop opens, and the asleep bench's output falls to 0.711 V to 1.259 V over the corners in the faults check of the sign-off run (0.980 V at tt in a ``signoff sim`` of the asleep bench on a patched copy), which row startup_output catches (``doc/failures/bench-fault-aim-guarded-output.md``).
 
-The enable pulse now runs at every corner. After a 5 us low pulse on en at 10 mA, the output falls a further 18.6 mV (fast) to 43.0 mV (slow) after en returns (row enable_pulse_fall_corners, at most 60 mV), 25.2 mV at tt (row enable_pulse_fall, at most 35 mV at tt). A dip of vin with en high, which the review named as not run, is run by ``vin_dip`` at tt, slow and fast (``signoff sim signoff/kontra_rail.toml vin_dip --corner CORNER``, separate from the sign-off run): vin falls from 3.3 V to 1.8 V in 10 us, stays there 20 us and rises back in 10 us, at 10 mA. The latch stays set through the dip (sleep reads 3.3 V, at vin, when the dip starts), so the soft start does not run again and the loop alone brings the output back: the input current above the load peaks at 30.7 mA at tt, 26.5 mA at slow and 33.1 mA at fast, below the current limit of each corner, the output falls to 1.684 V at tt and fast and 1.676 V at slow and is back in its 2 % band 4.3 us at tt (4.2 us to 5.0 us) after vin starts to rise. The charge that the latch's switches inject into fb when they move was not measured on its own; the rows above whose benches run past the set (startup_output, softstart_asleep, quiescent_asleep) are its only check. Run at every corner, the iq bench gives the sleeping current as 21.8 uA at slow, 31.8 uA at tt, 41.8 uA at fast, 28.8 uA at slow_passives_low and 31.6 uA at fast_passives_high (``signoff sim signoff/kontra_rail.toml iq --corner CORNER``, separate runs on the same circuit), with no row beyond tt.
+The enable pulse now runs at every corner. After a 5 us low pulse on en at 10 mA, the output falls a further 18.9 mV (fast) to 42.5 mV (slow) after en returns (row enable_pulse_fall_corners, at most 60 mV), 25.1 mV at tt (row enable_pulse_fall, at most 35 mV at tt). A dip of vin with en high, which the review named as not run, is run by ``vin_dip`` at tt, slow and fast (``signoff sim signoff/kontra_rail.toml vin_dip --corner CORNER``, separate from the sign-off run): vin falls from 3.3 V to 1.8 V in 10 us, stays there 20 us and rises back in 10 us, at 10 mA. The latch stays set through the dip (sleep reads 3.3 V, at vin, when the dip starts), so the soft start does not run again and the loop alone brings the output back: the input current above the load peaks at 30.7 mA at tt, 26.5 mA at slow and 33.1 mA at fast, below the current limit of each corner, the output falls to 1.684 V at tt and fast and 1.676 V at slow and is back in its 2 % band 4.3 us at tt (4.2 us to 5.0 us) after vin starts to rise. The charge that the latch's switches inject into fb when they move was not measured on its own; the rows above whose benches run past the set (startup_output, softstart_asleep, quiescent_asleep) are its only check. Run at every corner, the iq bench gives the sleeping current as 21.8 uA at slow, 31.8 uA at tt, 41.8 uA at fast, 28.8 uA at slow_passives_low and 31.6 uA at fast_passives_high (``signoff sim signoff/kontra_rail.toml iq --corner CORNER``, separate runs on the same circuit), with no row beyond tt.
 
 The sleep current, block by block
 ---------------------------------
@@ -392,7 +392,9 @@ The configuration held seven corners: the three locked ones, each process corner
 
 The table below comes from one ``signoff run signoff/kontra_rail.toml --only spec`` of the present circuit, with the latch, in a scratch copy of the configuration with slow_high and fast_low added back (all 42 rows met, 683 s on 8 cores against 528 s for the five corners' rows in CI). For each row it gives the worst value at the five kept corners and the worst at all seven, with its corner and the conditions it names; "the same" means that no crossing left out was worse. Each worst was read from the run's own bench logs by a scratch script, not kept in the project, that applies each row's corners, conditions and limits. Applied to the five-corner CI run, the same script gave signoff's own worst value for every row.
 
-In this run five rows have their worst at seven on a crossing left out: undershoot, trim_step_min, model_trim and floating_output at fast_low, and trim_step_max at slow_high. The rows that name the other supply end reach four of them at the same value: undershoot_low_supply (13.612 mV), model_trim_low_supply (81.585 uV), floating_output_low_supply (83.3 uV) and trim_step_max_high_supply (0.5334 %). The fifth, trim_step_min at fast_low, read 0.46315 % against 0.46361 % at the five corners, and no row reached it. Row trim_step_min_low_supply (ff at 2.1 V, at least 0.3 %) was added after the run and reads 0.46315 % (``signoff sim signoff/kontra_rail.toml trim --corner fast --at vdd=2.1``). It is not in the table, which holds the run's rows.
+In this run five rows have their worst at seven on a crossing left out: undershoot, trim_step_min, model_trim and floating_output at fast_low, and trim_step_max at slow_high. The rows that name the other supply end reach four of them at the same value: undershoot_low_supply (13.612 mV), model_trim_low_supply (81.585 uV), floating_output_low_supply (83.3 uV) and trim_step_max_high_supply (0.5334 %). The fifth, trim_step_min at fast_low, read 0.46315 % against 0.46361 % at the five corners, and no row reached it. Row trim_step_min_low_supply (ff at 2.1 V, at least 0.3 %) was added after the run; it read 0.46315 % in ``signoff sim signoff/kontra_rail.toml trim --corner fast --at vdd=2.1`` and reads 0.46326 % in the sign-off run of the datasheet. It is not in the table, which holds the run's rows.
+
+The seven-corner run was made before the five pins shared one buffer cell, whose output inverters are the trim pins' size, half the width that the enable buffer had. That change moved mostly the figures that follow an en edge. At the five corners restart_input_current went from 39.13 mA to 37.00 mA at fast, enable_pulse_fall_corners from 42.96 mV to 42.53 mV at slow, bias_startup from 1.614 us to 1.638 us at slow, trim_step_min_low_supply as above, and the pass gate's release after en falls from 0.35 us to 0.79 us to 0.32 us to 0.72 us. Elsewhere floating_output_low_supply went from 83.3 uV to 81.6 uV, reverse_peak from 6.718 uA to 6.712 uA, the disabled current at fast from 7.87 nA to 7.84 nA, and the buffered outputs' residues stayed below 2e-8 of vin. The table keeps that run's figures.
 
 .. list-table::
    :header-rows: 1

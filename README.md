@@ -44,16 +44,16 @@ One `signoff run signoff/kontra_rail.toml` gives the figures below, and it ends 
 | Soft start's own current once asleep | at most 0.5 (project) | 0.00006 | 0.00008 (ff, high passives) | uA |
 | Output at 10 mA once the soft start sleeps | 1.76 to 1.84 (project) | 1.7961 | 1.7885 (ss) to 1.7981 (ff) | V |
 | Start-up to 2 % after enable, no load and 10 mA (stretch) | at most 100 | 70.5 to 71.2 | 96.2 (ff, high passives) | us |
-| Bias start-up after enable | at most 20 | 0.89 | 1.61 (ss) | us |
+| Bias start-up after enable | at most 20 | 0.89 | 1.64 (ss) | us |
 | Systematic input offset at 1 mA, 2.1 V and 3.6 V in | -5 to 5 | -2.1 to 1.9 | 3.0 (ff, 3.6 V) | mV |
 | Trim step, codes -8 to +7 | 0.3 to 0.7 | 0.46 to 0.53 | 0.46 to 0.53 | % |
 | Output after trim, 2.1 V in, 1 mA, 40 mismatch draws | at most 6.3 (project) | 0.38 to 4.56 | 4.56 (tt) | mV |
 | Input current above the load during start-up, no load and 10 mA | at most 40 (project) | 27.5 | 34.8 (ss, low passives) | mA |
 | Input current above the load on a 100 us supply ramp with en tied to vin, no load and 10 mA | at most 40 (project) | 32.0 | 37.7 (ff) | mA |
-| Input current above the load on a restart after en low for 100 us, 10 mA | at most 40 (project) | 30.5 | 39.1 (ff) | mA |
-| Output fall after a 5 us low pulse on en, 10 mA, beyond its level when en returns | at most 35 at tt (project), and at most 60 (project) | 25.2 | 43.0 (ss) | mV |
-| Supply current while disabled | at most 0.1 at tt (project), and at most 1 (project) | 0.0016 | 0.0079 (ff) | uA |
-| Output with en and trim open, vin ramping in 100 us and 10 ms | at most 100 (project) | 0.010 | 0.083 (ff, 2.1 V) | mV |
+| Input current above the load on a restart after en low for 100 us, 10 mA | at most 40 (project) | 31.1 | 37.0 (ff) | mA |
+| Output fall after a 5 us low pulse on en, 10 mA, beyond its level when en returns | at most 35 at tt (project), and at most 60 (project) | 25.1 | 42.5 (ss) | mV |
+| Supply current while disabled | at most 0.1 at tt (project), and at most 1 (project) | 0.0016 | 0.0078 (ff) | uA |
+| Output with en and trim open, vin ramping in 100 us and 10 ms | at most 100 (project) | 0.010 | 0.082 (ff, 2.1 V) | mV |
 | Current into en or a trim pin held at vin, 2.1 V and 3.6 V, -40 C and 85 C | at most 1 (project) | 0.10 to 0.69 | 0.79 (ff, 3.6 V, -40 C) | uA |
 | Output outside the two codes' levels on a one-code trim step, pins up to 1 us apart | at most 2 (project) | 0.33 | 0.36 (ff, high passives) | mV |
 | Current out of vin, vin falling from 3.3 V to 0 in 10 us, 1 mA | at most 1000 (project) | 6.1 | 6.7 (ss) | uA |
@@ -73,7 +73,7 @@ The quiescent current is the input less the output current, averaged 240 us to 2
 
 The amplifier alone is judged by `signoff run signoff/error_amp.toml` (DRC, LVS, extraction and one row), which ends in SIGNOFF PASS. Its gain from fb to pg at 10 Hz, with the pass stage on pg and 1 mA of load, must lie between 33.0 and 35.8 dB. The extracted amplifier gives 34.45 dB at tt, 33.43 dB at the slow corner and 34.43 dB at the fast one.
 
-Five planted faults are caught by the faults checks. The missing twin sink (MLD left out of the schematic and the layout) is caught by input_offset at -15.6 to -9.3 mV. The current cap cut tenfold in the schematic and the layout is caught by the model's own undershoot, 423 mV at tt, while model_agreement still passes because the model and the transistors fall together. The en pull-down left out of the control block (the enable buffer written without it) is caught by floating_output, whose output reaches 1.814 V at fast_passives_high with en open. The amplifier's hold left to the soft start's copy, so that the loop opens once the copy sleeps, is caught by startup_output on the short `asleep` bench, whose output at 10 mA falls to 0.980 V at tt and 0.712 V (ss, low passives) at worst. The missing contact column of one pair finger's drain is caught by LVS in `signoff/error_amp.toml`.
+Five planted faults are caught by the faults checks. The missing twin sink (MLD left out of the schematic and the layout) is caught by input_offset at -15.6 to -9.3 mV. The current cap cut tenfold in the schematic and the layout is caught by the model's own undershoot, 423 mV at tt, while model_agreement still passes because the model and the transistors fall together. The pull-down left out of the pin buffer, the one cell that the control block places for en and the four trim pins, is caught by floating_output, whose output reaches 1.792 V at fast_passives_high with en open. The amplifier's hold left to the soft start's copy, so that the loop opens once the copy sleeps, is caught by startup_output on the short `asleep` bench, whose output at 10 mA falls to 0.711 V at worst (ss, low passives) in the faults check, and to 0.980 V at tt in a `signoff sim` of a patched copy. The missing contact column of one pair finger's drain is caught by LVS in `signoff/error_amp.toml`.
 
 `signoff/pending`, which CI prints, lists what is not built yet: the model's half of three review cases (a dynamic agreement figure, a path from vin, and unknown pins), the output's lag behind the soft start that PR1's run names, the three cases of the review of the plan for the whole macro, the amplifier's shifter sinks drawn side by side, the drawn macro with its LEF, a model that follows vin and the new pin behaviour, and the capless variant. Two rows say where the plan, which lies outside the project, still quotes figures that no longer hold.
 

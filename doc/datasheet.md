@@ -13,7 +13,7 @@ Around that loop, the bias block holds a soft start that charges the output in a
 - 31.8 uA quiescent current at 3.3 V in once the soft start sleeps, 1.6 nA while disabled (tt)
 - Stable with 1 uF and 10 mOhm to 0.3 Ohm of ESR, at least 79.9 deg of phase margin from 10 uA to 10 mA
 - At least 47.7 dB of supply rejection at 10 kHz
-- Soft start: at most 34.8 mA above the load while the output charges after enable, 37.7 mA on a 100 us supply ramp with en tied to vin and 39.1 mA on a restart, with no spike at enable. The soft start then sleeps and draws 0.14 uA
+- Soft start: at most 34.8 mA above the load while the output charges after enable, 37.7 mA on a 100 us supply ramp with en tied to vin and 37.0 mA on a restart, with no spike at enable. The soft start then sleeps and draws 0.14 uA
 - 4-bit trim of the output from -3.8 % to +3.6 % in steps of about 0.5 %, Gray-coded so that a one-code write changes one pin
 - Open en and trim pins held low by pull-downs that need no bias, so an unconnected part stays off at code 0
 - Reverse blocking when vin falls below vout: at most 6.7 uA out of vin while vin collapses under a charged output
@@ -52,7 +52,7 @@ While its ramp lies below half of vref, the soft start in the bias block injects
 
 The top cell is `kontra_rail vin gnd vout vref en trim3 trim2 trim1 trim0` in `ip/kontra_rail.spice`.
 
-Each of en and trim3..trim0 has a stack of twelve 0.42 um by 20 um NMOS to gnd with their gates at vin, and a 0.3 pF MIM capacitor to gnd. The stack conducts whenever vin is up, enabled or not, and the capacitor holds an open pin down while vin is still below the stack's threshold. A pin held at vin draws 0.08 uA to 0.79 uA (pins bench, 2.1 V and 3.6 V in, -40 C and 85 C, every corner), 0.10 uA to 0.69 uA at tt. With en and every trim pin open (10 GOhm to gnd) and vin ramping from 0 in 100 us or in 10 ms, the open pins rise to at most 0.21 V and the output stays below 83 uV (floating bench, every corner).
+Each of en and trim3..trim0 has a stack of twelve 0.42 um by 20 um NMOS to gnd with their gates at vin, and a 0.3 pF MIM capacitor to gnd. The stack conducts whenever vin is up, enabled or not, and the capacitor holds an open pin down while vin is still below the stack's threshold. A pin held at vin draws 0.08 uA to 0.79 uA (pins bench, 2.1 V and 3.6 V in, -40 C and 85 C, every corner), 0.10 uA to 0.69 uA at tt. With en and every trim pin open (10 GOhm to gnd) and vin ramping from 0 in 100 us or in 10 ms, the open pins rise to at most 0.22 V and the output stays below 82 uV (floating bench, every corner).
 
 | Code | trim3 trim2 trim1 trim0 | Code | trim3 trim2 trim1 trim0 |
 |---|---|---|---|
@@ -111,23 +111,23 @@ Every figure in this section comes from one `signoff run signoff/kontra_rail.tom
 | Soft start's own current once asleep | the copy of vref, 240 us to 290 us after en rises, no load and 10 mA | 0.00003 | 0.00006 | 0.00008 | at most 0.5 (project) | uA | startup |
 | Soft start asleep after enable | en rising until the latch sets, no load and 10 mA | 98.4 | 155.3 | 200.3 | | us | startup |
 | Output once the soft start sleeps | 10 mA, 240 us to 290 us after en rises | 1.7885 | 1.7961 | 1.7981 | 1.76 to 1.84 (project) | V | asleep |
-| Supply current while disabled | en low, output discharged, no load | 0.0009 | 0.0016 | 0.0079 | at most 0.1, tt only (project), and at most 1 (project) | uA | disable |
+| Supply current while disabled | en low, output discharged, no load | 0.0009 | 0.0016 | 0.0078 | at most 0.1, tt only (project), and at most 1 (project) | uA | disable |
 | Start-up time | enable to within 2 % of the final output, no load and 10 mA | 57.4 | 70.5 to 71.2 | 96.2 | at most 100 (stretch) | us | startup |
 | Soft-start time | enable until the ramp passes half of vref by 1 mV, no load and 10 mA | 51.3 | 69.7 | 93.6 | | us | startup |
 | Input current during start-up | above the load, no load and 10 mA, the enable edge included | 20.0 | 27.5 | 34.8 | at most 40 (project) | mA | startup |
 | Input current on a supply ramp | above the load, vin from 0 V in 100 us, en tied to vin, no load and 10 mA | 22.4 | 31.9 to 32.0 | 37.7 | at most 40 (project) | mA | power_up |
 | Output within 2 % after the supply ramp starts | as above | 112.5 | 131.6 to 132.3 | 188.9 | | us | power_up |
 | Output after the supply ramp | as above, 140 us to 150 us after the ramp ends | 1.7882 | 1.7961 to 1.8083 | 1.8120 | | V | power_up |
-| Input current on a restart | above the load, en low for 100 us at 10 mA, then high | 20.1 | 30.5 | 39.1 | at most 40 (project) | mA | startup |
-| Start-up overshoot | no load and 10 mA | 0 | 0 to 0.192 | 0.333 | | mV | startup |
-| Bias start-up | enable to bias current within 10 % | 0.82 | 0.89 | 1.61 | at most 20 | us | startup |
-| Further fall after a 5 us low pulse on en | 10 mA, below the output when en returns | 18.6 | 25.2 | 43.0 | at most 35 at tt (project), at most 60 (project) | mV | enable_pulse |
+| Input current on a restart | above the load, en low for 100 us at 10 mA, then high | 20.1 | 31.1 | 37.0 | at most 40 (project) | mA | startup |
+| Start-up overshoot | no load and 10 mA | 0 | 0 to 0.192 | 0.332 | | mV | startup |
+| Bias start-up | enable to bias current within 10 % | 0.83 | 0.89 | 1.64 | at most 20 | us | startup |
+| Further fall after a 5 us low pulse on en | 10 mA, below the output when en returns | 18.9 | 25.1 | 42.5 | at most 35 at tt (project), at most 60 (project) | mV | enable_pulse |
 | Further fall after a dip of vin to 1.0 V | en tied to vin, 10 mA | 0 | 0 | 0 | at most 35 at tt (project), at most 60 (project) | mV | enable_pulse |
 | Input current on the recovery from a dip of vin to 1.8 V | above the load, en high, soft start asleep, 10 mA, tt, slow and fast only, separate `signoff sim` runs | 26.5 | 30.7 | 33.1 | | mA | vin_dip |
-| Pass gate off after en falls | pg within 10 mV of the pass well, no load | 0.35 | 0.39 | 0.79 | | us | disable |
+| Pass gate off after en falls | pg within 10 mV of the pass well, no load | 0.32 | 0.36 | 0.72 | | us | disable |
 | Output discharge | from en falling to the output at 0.1 V, no load | 13.1 | 15.0 | 17.5 | | ms | disable |
 | Current limit | vout shorted to gnd | 37.4 | 62.6 | 79.5 | | mA | startup |
-| Trim step | between adjacent codes from -8 to +7, 1 mA, and ss at 3.6 V and ff at 2.1 V in | 0.4631 | 0.4638 to 0.5332 | 0.5334 | 0.3 to 0.7 | % | trim |
+| Trim step | between adjacent codes from -8 to +7, 1 mA, and ss at 3.6 V and ff at 2.1 V in | 0.4633 | 0.4638 to 0.5332 | 0.5334 | 0.3 to 0.7 | % | trim |
 | Output after trim | 2.1 V in, 1 mA, 40 mismatch draws, the code nearest 1.8 V, tt, slow and fast only | 0.007 | 0.38 to 4.56 | 4.56 | at most 6.3 (project) | mV | trim_search |
 | Output change at trim code -8 | against code 0, 1 mA, and ss at 3.6 V and ff at 2.1 V in | -3.841 | -3.840 | -3.835 | | % | trim |
 | Output change at trim code +7 | against code 0, 1 mA, and ss at 3.6 V and ff at 2.1 V in | 3.611 | 3.621 | 3.622 | | % | trim |
@@ -135,14 +135,14 @@ Every figure in this section comes from one `signoff run signoff/kontra_rail.tom
 | Systematic input offset | fb less vref, 1 mA, 2.1 V and 3.6 V in | -2.88 | -2.13 to 1.91 | 2.97 | -5 to 5 | mV | balance |
 | Output after a slow supply ramp | 10 ms ramp from 0 V, en tied to vin, no load | 1.8029 | 1.8108 | 1.8160 | 1.76 to 1.84 | V | ramp |
 | Bias settling after the ramp | bias current within 10 % after the ramp ends | 0 | 0 | 0 | at most 20 | us | ramp |
-| Output with en and trim open | 10 GOhm to gnd, vin ramping from 0 in 100 us and in 10 ms, and ff at 2.1 V in | 0.004 | 0.009 to 0.010 | 0.083 | at most 100 (project) | mV | floating |
+| Output with en and trim open | 10 GOhm to gnd, vin ramping from 0 in 100 us and in 10 ms, and ff at 2.1 V in | 0.004 | 0.009 to 0.010 | 0.082 | at most 100 (project) | mV | floating |
 | Pin current | en or one trim pin held at vin, 2.1 V and 3.6 V in, -40 C and 85 C | 0.081 | 0.096 to 0.688 | 0.794 | at most 1 (project) | uA | pins |
-| Current out of vin during a supply collapse | vin from 3.3 V to 0 in 10 us through 0.1 Ohm, 1 mA, enabled | 5.78 | 6.13 | 6.72 | at most 1000 (project) | uA | reverse |
+| Current out of vin during a supply collapse | vin from 3.3 V to 0 in 10 us through 0.1 Ohm, 1 mA, enabled | 5.78 | 6.13 | 6.71 | at most 1000 (project) | uA | reverse |
 | Current out of vin with the output held | vout at 1.8 V, vin at 0 V and 1.0 V, enabled and disabled | 0 | 0 to 99.8 | 619 | at most 1000 (project) | nA | reverse |
 | Pass well below vin | 2.1 V in, 10 mA, -40 C and 85 C | 0.03 | 0.03 to 0.30 | 0.31 | | mV | dropout |
 | Buffered en and trim, true outputs, inputs at 1.2 V | 2.1 V and 3.6 V in, -40 C and 85 C, share of vin | 1.000 | 1.000 | 1.000 | at least 0.9 | | pins |
-| Buffered en and trim, complements, inputs at 1.2 V | as above | 7.9e-10 | | 6.5e-9 | -0.05 to 0.1 | | pins |
-| Buffered en and trim, true outputs, inputs at 0.4 V | as above | 2.5e-9 | | 2.0e-8 | -0.05 to 0.1 | | pins |
+| Buffered en and trim, complements, inputs at 1.2 V | as above | 1.6e-9 | | 6.5e-9 | -0.05 to 0.1 | | pins |
+| Buffered en and trim, true outputs, inputs at 0.4 V | as above | 5.2e-9 | | 2.0e-8 | -0.05 to 0.1 | | pins |
 | Buffered en and trim, complements, inputs at 0.4 V | as above | 1.000 | 1.000 | 1.000 | at least 0.9 | | pins |
 
 The output after trim is the distance from 1.8 V of the code that a search over all 16 codes picks for each draw. Every draw picked code 0 or +1. The worst is 4.56 mV at tt, 4.24 mV at slow and 4.49 mV at fast. Its limit is half of the largest step that trim_step_max admits (0.7 % of 1.8 V), because the nearest code always lies within half a step. The worst draw at 2.1 V and 10 mA is 1.7797 V at slow and -40 C, 1.7785 V at slow and 85 C, 1.7823 V at fast and -40 C and 1.7813 V at fast and 85 C.
@@ -209,19 +209,19 @@ MLIM caps the driver current, which limits the pass current to 300 times the cap
 
 ### Soft start
 
-When en rises, the bias current is within 10 % of its final value after 0.82 us to 1.61 us. The soft start then copies vref onto a 600 kOhm res_high_po resistor and charges an 11 pF MIM capacitor, the ramp, from a twentieth of that current (0.1 uA at tt), so its time follows a resistor and a capacitor, not the bias current. While the ramp lies below half of vref, a comparator pair injects current into fb and third that falls as the ramp rises, and the loop, holding fb at vref, keeps vout below its final level by the injected share. vref itself is never ramped, so the amplifier's input pair works at its normal common mode. The amplifier is held off until the soft start's copy of vref is up, so the pass gate is released without a spike, and the ramp starts only once the amplifier is biased and the trim tree's switches can pass fb. Once the ramp passes half of vref the injection is zero. The noise run at tt (`signoff sim signoff/kontra_rail.toml noise --corner tt`, an AC run about the operating point, repeated on the circuit with the latch) gives 53.4 uV rms from 10 Hz to 10 MHz, as it did before the soft start was added.
+When en rises, the bias current is within 10 % of its final value after 0.83 us to 1.64 us. The soft start then copies vref onto a 600 kOhm res_high_po resistor and charges an 11 pF MIM capacitor, the ramp, from a twentieth of that current (0.1 uA at tt), so its time follows a resistor and a capacitor, not the bias current. While the ramp lies below half of vref, a comparator pair injects current into fb and third that falls as the ramp rises, and the loop, holding fb at vref, keeps vout below its final level by the injected share. vref itself is never ramped, so the amplifier's input pair works at its normal common mode. The amplifier is held off until the soft start's copy of vref is up, so the pass gate is released without a spike, and the ramp starts only once the amplifier is biased and the trim tree's switches can pass fb. Once the ramp passes half of vref the injection is zero. The noise run at tt (`signoff sim signoff/kontra_rail.toml noise --corner tt`, an AC run about the operating point, repeated on the circuit with the latch) gives 53.4 uV rms from 10 Hz to 10 MHz, as it did before the soft start was added.
 
 The input current above the load stays below 34.8 mA (slow_passives_low), 27.5 mA at tt, with no load and at 10 mA, the enable edge included, and the output is within 2 % of its final value 57.4 us to 96.2 us after en rises (startup). Size the input supply, or the decoupling at vin, for about 40 mA above your load during start-up, since a supply ramp or a restart draws more (below). The current limit does not set the start-up time. Only a 1 uF output was simulated. The ramp sets the output's rate of rise, so a larger capacitor would draw more current in proportion; no bench runs one.
 
 Once the ramp has risen well past half of vref, to a detector's trip between 1.0 V and 1.5 V, a latch puts the soft start to sleep: 98.4 us (slow_passives_low) to 200.3 us (fast_passives_high) after en rises, 155.3 us at tt (startup). Series switches then turn off the copy of vref, the ramp current, the comparator's tails and the injection mirror, and the amplifier stays released without them. The copy then draws 0.00003 uA to 0.00008 uA (startup), the soft start as a whole 0.14 uA at tt (iq), and the quiescent current is 31.8 uA at tt. The latch needs no en edge to come up cleared: a capacitor and a weak keeper hold it cleared while vin rises, so en may be tied to vin. With en tied to vin and vin rising from 0 V in 100 us, the input current above the load stays below 37.7 mA (fast), 32.0 mA at tt, unloaded and at 10 mA, and the output is within 2 % of its final value 112.5 us to 188.9 us after vin starts to rise (power_up).
 
-While en is low the latch is cleared and the ramp is preset to third, a third of the output, so the next rising edge of en restarts the soft start from the output's present level. After en is low for 100 us at 10 mA, where the output has fallen to about 0.8 V, the input current above the load on the restart stays below 39.1 mA (fast), 30.5 mA at tt (startup). After a 5 us low pulse on en at 10 mA, the output stands at 1.745 V when en returns at tt, falls a further 25.2 mV while the bias and the soft start wake (about 3 us), and is back within its 2 % band 3.2 us after en returns. The further fall is 18.6 mV to 43.0 mV over the corners, the largest at slow, where the bias current is lowest. With en tied to vin, a dip of vin to 1.0 V for 5 us adds no further fall (enable_pulse). The pulse itself discharges the output at the load's rate and through the discharge resistor.
+While en is low the latch is cleared and the ramp is preset to third, a third of the output, so the next rising edge of en restarts the soft start from the output's present level. After en is low for 100 us at 10 mA, where the output has fallen to about 0.8 V, the input current above the load on the restart stays below 37.0 mA (fast), 31.1 mA at tt (startup). After a 5 us low pulse on en at 10 mA, the output stands at 1.745 V when en returns at tt, falls a further 25.1 mV while the bias and the soft start wake (about 3 us), and is back within its 2 % band 3.2 us after en returns. The further fall is 18.9 mV to 42.5 mV over the corners, the largest at slow, where the bias current is lowest. With en tied to vin, a dip of vin to 1.0 V for 5 us adds no further fall (enable_pulse). The pulse itself discharges the output at the load's rate and through the discharge resistor.
 
 A dip of vin with en high does not wake the soft start: the latch stays set, and the loop alone brings the output back. With vin falling from 3.3 V to 1.8 V in 10 us, staying there for 20 us and rising back in 10 us, at 10 mA, the output falls to 1.684 V at tt (1.676 V at slow) while vin is low, and is back within its 2 % band 4.3 us after vin starts to rise (4.2 us to 5.0 us). The input current above the load peaks at 30.7 mA at tt, 26.5 mA at slow and 33.1 mA at fast, below the current limit at each corner (`signoff sim signoff/kontra_rail.toml vin_dip --corner CORNER` at tt, slow and fast, separate from the sign-off run; the bench sets vin itself). The pass device's headroom returns only as fast as vin rises, which would explain why the peak stays below the limit, but no run separated it, and no faster return of vin was run. With the soft start asleep, nothing but the current limit (37.4 mA to 79.5 mA) bounds the recharge, so decouple vin for it if your input can dip and return within microseconds.
 
 ### Disable
 
-When en falls, MPU pulls the pass gate to the pass well within 0.35 us to 0.79 us, and MDIS discharges the output beside the divider through a res_high_po resistor drawn for about 4.7 kOhm. With MDIS's on resistance and the rest of the disabled pass stage, that path loads a 1.8 V output with 5.28 kOhm at tt, the model's R_dis. With no load the output reaches 0.1 V 13.1 ms to 17.5 ms after en falls, 15.0 ms at tt. With the output discharged, the part draws 0.9 nA to 7.9 nA from vin, 1.6 nA at tt (disable). At 3.3 V and 3.6 V in the gate also reaches vin within 0.5 us. At 2.1 V in, with the output still near 1.8 V, neither well selector device conducts, the well drops below vin when MPU moves the gate's charge onto it, and the gate reaches vin only 2.3 ms (slow_passives_low) to 2.9 ms (slow) after en falls, once the output has fallen far enough. The pass device is off in both cases, since its gate sits at its well.
+When en falls, MPU pulls the pass gate to the pass well within 0.32 us to 0.72 us, and MDIS discharges the output beside the divider through a res_high_po resistor drawn for about 4.7 kOhm. With MDIS's on resistance and the rest of the disabled pass stage, that path loads a 1.8 V output with 5.28 kOhm at tt, the model's R_dis. With no load the output reaches 0.1 V 13.1 ms to 17.5 ms after en falls, 15.0 ms at tt. With the output discharged, the part draws 0.9 nA to 7.8 nA from vin, 1.6 nA at tt (disable). At 3.3 V and 3.6 V in the gate also reaches vin within 0.5 us. At 2.1 V in, with the output still near 1.8 V, neither well selector device conducts, the well drops below vin when MPU moves the gate's charge onto it, and the gate reaches vin only 2.3 ms (slow_passives_low) to 2.9 ms (slow) after en falls, once the output has fallen far enough. The pass device is off in both cases, since its gate sits at its well.
 
 ### Trim writes
 
@@ -229,13 +229,13 @@ The trim pins are read all the time, with no latch, so you can change the code w
 
 ### Open pins
 
-You may leave en and any trim pin open. The pull-downs hold them low with vin up, whether the part is enabled or not, and hold them below 0.21 V while vin ramps from 0, so an open en keeps the regulator off (floating, every corner, 100 us and 10 ms ramps) and open trim pins select code 0. Each pin held high draws at most 0.79 uA.
+You may leave en and any trim pin open. The pull-downs hold them low with vin up, whether the part is enabled or not, and hold them below 0.22 V while vin ramps from 0, so an open en keeps the regulator off (floating, every corner, 100 us and 10 ms ramps) and open trim pins select code 0. Each pin held high draws at most 0.79 uA.
 
 ### Input below output
 
 When vin falls below vout, as when the input supply collapses under a charged output or another supply drives vout, the pass device stays off and its drain junction stays reverse biased. MP, MD and MPU sit in an n-well that MWI and MWO hold at the higher of vin and vout. A detector, MRD with 1 MOhm of res_high_po, sets the gate of MRS one V_SG below vin, so MRS pulls the pass gate to vout as soon as vin falls below it, whatever the corner's threshold, and MRB holds the gate at the well once vin is near 0. Near dropout neither selector device conducts, and MWT, a weak replica of MP, ties the well to vin while MP conducts; at 2.1 V and 10 mA the well sits at most 0.31 mV below vin (dropout). The detector draws about 1 uA at 2.1 V while enabled and nothing while disabled.
 
-With vin falling from 3.3 V to 0 in 10 us through 0.1 Ohm, at 1 mA and enabled, at most 6.72 uA flows out of vin. With vout held at 1.8 V and vin at 0 V or 1.0 V, enabled or disabled, at most 619 nA flows out of vin, the pass device's leakage at the fast corners (reverse, every corner). In simulation the well's junction to the substrate is a ps2dn diode sized for a well of about 55 um by 110 um, a stand-in because the kit's combined library has no ps2nw diode subcircuit.
+With vin falling from 3.3 V to 0 in 10 us through 0.1 Ohm, at 1 mA and enabled, at most 6.71 uA flows out of vin. With vout held at 1.8 V and vin at 0 V or 1.0 V, enabled or disabled, at most 619 nA flows out of vin, the pass device's leakage at the fast corners (reverse, every corner). In simulation the well's junction to the substrate is a ps2dn diode sized for a well of about 55 um by 110 um, a stand-in because the kit's combined library has no ps2nw diode subcircuit.
 
 ## Drawn error amplifier
 
