@@ -32,6 +32,7 @@ sim: layout
 check:
 	python3 tests/run_measures.py
 	python3 tests/run_edge_caps.py
+	python3 tests/run_pass_extraction.py
 	python3 tests/run_datasheet.py
 	python3 tests/run_model.py
 
