@@ -12,6 +12,8 @@ KIT := $(PDK_ROOT)/sky130A
 GDS := build/gds/error_amp.gds
 EXTRACTED := build/extracted/error_amp.spice
 PEX := build/pex/error_amp.spice
+PASS_GDS := build/gds/pass_stage.gds
+PASS_EXTRACTED := build/extracted/pass_stage.spice
 
 .PHONY: all regulator sim check model signoff gds layout layout-png datasheet clean kit
 .DELETE_ON_ERROR:
@@ -43,19 +45,23 @@ model: layout
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/error_amp.toml
+	$(SIGNOFF) run signoff/pass_stage.toml
 
 # Check for the process kit
 kit:
 	@test -d "$(KIT)" || { echo "missing process kit at $(KIT), set PDK_ROOT to the folder that holds sky130A"; exit 1; }
 
-# Draw the error amplifier
-gds: $(GDS)
+# Draw the error amplifier and the pass stage
+gds: $(GDS) $(PASS_GDS)
 
 $(GDS): layout/error_amp.py | kit
 	$(PYTHON_EXE) layout/error_amp.py $@
 
-# Extract it and add RL's edge capacitance, the netlist that every bench simulates
-layout: $(PEX)
+$(PASS_GDS): layout/pass_stage.py | kit
+	$(PYTHON_EXE) layout/pass_stage.py $@
+
+# Extract both, and add RL's edge capacitance to the amplifier's netlist that every bench simulates
+layout: $(PEX) $(PASS_EXTRACTED)
 
 $(EXTRACTED): $(GDS) signoff/error_amp.toml | kit
 	$(SIGNOFF) extract signoff/error_amp.toml
@@ -63,9 +69,13 @@ $(EXTRACTED): $(GDS) signoff/error_amp.toml | kit
 $(PEX): $(EXTRACTED) layout/edge_caps.py
 	python3 layout/edge_caps.py $(EXTRACTED) $@
 
-# Render the error amplifier's layout for the documentation
-layout-png: $(GDS)
+$(PASS_EXTRACTED): $(PASS_GDS) signoff/pass_stage.toml | kit
+	$(SIGNOFF) extract signoff/pass_stage.toml
+
+# Render the drawn blocks for the documentation
+layout-png: $(GDS) $(PASS_GDS)
 	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=$(GDS) -rd png=doc/error_amp_layout.png
+	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=$(PASS_GDS) -rd png=doc/pass_stage_layout.png
 
 # Run the datasheet's benches and draw its curves into doc/
 datasheet: layout

@@ -36,6 +36,7 @@ LAYERS = [
     (67, 5, "li1.label", 0x000000, HOLLOW, 1),
     (68, 5, "met1.label", 0x000000, HOLLOW, 1),
     (69, 5, "met2.label", 0x000000, HOLLOW, 1),
+    (70, 5, "met3.label", 0x000000, HOLLOW, 1),
 ]
 
 

@@ -24,19 +24,8 @@ xmrb pg vin vw vw sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58
 * hold the gate at the well while disabled
 xmpu pg en_i vw vw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long and narrow, pA leakage and a few fF on pg
 
-* The kit's MOSFET models carry no junction from the well to the substrate,
-* and the combined library has no ps2nw diode subcircuit. The substrate to
-* deep n-well diode ps2dn stands in, with its zero-bias capacitance within
-* 20 % of ps2nw's, sized for a well of about 55 um by 110 um over MP's array
-* and the selector.
-xdw gnd vw sky130_fd_pr__model__parasitic__diode_ps2dn area=6000 perim=330
-
 * discharge vout while disabled
 xrdis vout dis gnd sky130_fd_pr__res_high_po w=2.85 l=40 $ about 4.7 kOhm, wide for the 0.4 mA peak
 xmdis dis en_b gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on resistance well below the resistor's
 
-* wire load estimates
-cpg pg gnd 50f
-cshift shift gnd 10f
-cdis dis gnd 2f
 .ends
