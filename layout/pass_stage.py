@@ -180,7 +180,8 @@ class PassStage:
         self.spines = {}
         self.right = 0
         self.band_tracks = {}
-        self.counts = {"fingers": 0, "replica": 0, "dummies": 0, "mcon": 0, "via": 0, "via2": 0, "via3": 0}
+        self.counts = {"fingers": 0, "replica": 0, "dummies": 0, "mcon": 0, "via": 0, "via2": 0}
+        self.row_via2 = {"vin": [], "vout": []}
 
     # Draw the pass array: rows of fingers between n-tap strips, and its met2 bars
     def draw_array(self, rows, x_left, y_bottom):
@@ -227,10 +228,13 @@ class PassStage:
             for net, (low, high) in bars.items():
                 c.box(MET2, first, low, bar_right, high)
                 strap_left, strap_right = self.straps[net]
+                cuts = 0
                 for yc in grid(low + 200, high - 200, VIA2_PITCH):
                     for xc in grid(strap_left + 200, min(strap_right, bar_right) - 200, VIA2_PITCH):
                         c.square(VIA2, xc, yc, 100)
-                        self.counts["via2"] += 1
+                        cuts += 1
+                self.row_via2[net].append(cuts)
+                self.counts["via2"] += cuts
 
             # Cover the row with p implant up to the strips
             c.box(PSDM, x_left + RING_WIDTH + 200, strip_top + 200, ring_right - 200, strip_top + ROW_PITCH - RING_WIDTH - 200)
@@ -258,6 +262,7 @@ class PassStage:
         middle = (diff_bottom + diff_top) // 2
         c.box(DIFF, x, diff_bottom, x + width, diff_top)
         rows = contact_rows(diff_bottom, diff_top, ARRAY_CONTACT_PITCH)
+        self.contact_rows = len(rows)
         via_rows = {"vin": grid(middle + BAR_SPLIT, diff_top - BAR_MARGIN, VIA_PITCH, VIAS_PER_COLUMN),
                     "vout": grid(diff_bottom + BAR_MARGIN, middle - BAR_SPLIT, VIA_PITCH, VIAS_PER_COLUMN)}
         heads = []
@@ -624,6 +629,11 @@ def main():
     print(f"pass_stage: n-well {well.area() / 1e6:.0f} um2, perimeter {well.perimeter() / 1000:.1f} um, "
           f"{well.count()} shape(s)")
     print(f"pass_stage: array cuts {counts['mcon']} mcon, {counts['via']} via, {counts['via2']} via2")
+    print(f"pass_stage: every column {stage.contact_rows} licon and mcon on a {COLUMN_METAL / 1000:.2f} um met1 strap, "
+          f"{VIAS_PER_COLUMN} via on each vin and vout column")
+    for net in ("vin", "vout"):
+        left, right = stage.straps[net]
+        print(f"pass_stage: {net} via2 by row {stage.row_via2[net]}, met3 strap {(right - left) / 1000:.2f} um wide")
 
 
 if __name__ == "__main__":
