@@ -305,7 +305,6 @@ class PassStage:
 
     def draw_ladder(self, x0, y0, x1, y1):
         """N-tap ring with a strip between every two rows of the array."""
-        c = self.canvas
         w = RING_WIDTH
         sides = [(x0, y0 + number * ROW_PITCH, x1 + w, y0 + number * ROW_PITCH + w) for number in range(ROWS + 1)]
         sides += [(x0, y0, x0 + w, y1 + w), (x1, y0, x1 + w, y1 + w)]
