@@ -34,6 +34,7 @@ check:
 	python3 tests/run_edge_caps.py
 	python3 tests/run_datasheet.py
 	python3 tests/run_model.py
+	python3 tests/run_paths.py
 
 # Characterise the model at one corner and hold it to the transistors
 model: layout
