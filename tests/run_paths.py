@@ -47,13 +47,13 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layout.layer(*layer)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
-    def row(self, nets, width):
+    def row(self, nets, width, x=0.0):
         """Draw one row of fingers, a contact column for each net, and return the columns' centres."""
         gates = len(nets) - 1
-        self.box(DIFF, 0, 0, len(nets) * SOURCE_DRAIN + gates * GATE, width)
+        self.box(DIFF, x, 0, x + len(nets) * SOURCE_DRAIN + gates * GATE, width)
         centres = []
         for index, net in enumerate(nets):
-            left = index * PITCH
+            left = x + index * PITCH
             centre = left + SOURCE_DRAIN / 2
             centres.append(centre)
             if index < gates:
@@ -180,12 +180,16 @@ def li1_stage(folder):
 
 
 def array_stage(folder, vin_array, vout_array, unreached=False):
-    """One finger 10 um wide, vin taken up and vout down through via arrays onto met2 straps."""
+    """One finger 10 um wide, vin taken up and vout down through via arrays onto met2 straps, and
+    an idle via array on vin's strap."""
     drawing = Drawing()
     vin, vout = drawing.row(["vin", "vout"], 10.0)
     drawing.box(MET1, vin - 0.15, 0, vin + 0.15, 12.0)
     count_in = drawing.vias(vin, 12.0, *vin_array)
     drawing.box(MET2, -6.0, 11.0, 6.0, 13.5)
+
+    # add an idle array on a met1 stub past the column, which carries nothing and is not counted
+    drawing.vias(4.0, 12.0, 2, 2)
     drawing.box(MET1, vout - 0.15, -2.0, vout + 0.15, 10.0)
     count_out = drawing.vias(vout, -2.0, *vout_array)
     drawing.box(MET2, -6.0, -3.5, 6.0, -0.5)
@@ -230,6 +234,22 @@ def unequal_stage(folder, mirrored):
     drawing.label(MET2_LABEL, "vin", -1.5, 12.5)
     drawing.label(MET2_LABEL, "vout", -1.5, -2.5)
     return drawing.write(folder / f"unequal_{'mirrored' if mirrored else 'plain'}.gds")
+
+
+def widths_stage(folder, widths):
+    """Two islands of one finger each, of the given widths, side by side."""
+    drawing = Drawing()
+    for number, width in enumerate(widths):
+        vin, vout = drawing.row(["vin", "vout"], width, x=number * 4.0)
+        drawing.box(MET1, vin - 0.15, 0, vin + 0.15, 12.0)
+        drawing.vias(vin, 12.0, 2, 2)
+        drawing.box(MET1, vout - 0.15, -2.0, vout + 0.15, width)
+        drawing.vias(vout, -2.0, 2, 2)
+    drawing.box(MET2, -2.0, 11.5, 7.0, 14.0)
+    drawing.box(MET2, -2.0, -4.0, 7.0, -1.5)
+    drawing.label(MET2_LABEL, "vin", -1.5, 12.5)
+    drawing.label(MET2_LABEL, "vout", -1.5, -2.5)
+    return drawing.write(folder / f"widths_{widths[0]:g}_{widths[1]:g}.gds")
 
 
 def edited_lef(folder, name, edit):
@@ -332,6 +352,18 @@ def case_unequal_columns(folder):
     return faults
 
 
+def case_unequal_widths(folder):
+    """Fingers 10 um and 5 um wide, in both orders: the wider one's columns carry two thirds."""
+    faults = []
+    for widths in ((10.0, 5.0), (5.0, 10.0)):
+        result = run(widths_stage(folder, widths))
+        faults += succeeded(result)
+        for path in ("vin", "vout"):
+            faults += near(result[1], f"{path}_column_em_use", LIMIT_MA * 2 / 3 / (0.3 * MET1_MA_UM), 0.02)
+        faults += exact(result[1], "fingers", 2)
+    return faults
+
+
 def case_missing_label(folder):
     return refused(run(strap_stage(folder, 10.0, vout_label=False)), "no vout label")
 
@@ -377,6 +409,7 @@ CASES = {
     "paths_via_count": case_via_count,
     "paths_narrow_strap": case_narrow_strap,
     "paths_unequal_columns": case_unequal_columns,
+    "paths_unequal_widths": case_unequal_widths,
     "paths_missing_label": case_missing_label,
     "paths_missing_gds": case_missing_gds,
     "paths_garbled_gds": case_garbled_gds,
