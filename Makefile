@@ -14,6 +14,8 @@ EXTRACTED := build/extracted/error_amp.spice
 PEX := build/pex/error_amp.spice
 PASS_GDS := build/gds/pass_stage.gds
 PASS_EXTRACTED := build/extracted/pass_stage.spice
+PASS_FOLDED := build/folded/pass_stage.spice
+PASS_PEX := build/pex/pass_stage.spice
 
 .PHONY: all regulator sim check model signoff gds layout layout-png datasheet clean kit
 .DELETE_ON_ERROR:
@@ -62,17 +64,26 @@ $(GDS): layout/error_amp.py | kit
 $(PASS_GDS): layout/pass_stage.py | kit
 	$(PYTHON_EXE) layout/pass_stage.py $@
 
-# Extract both, and add RL's edge capacitance to the amplifier's netlist that every bench simulates
-layout: $(PEX) $(PASS_EXTRACTED)
+# Extract both into the netlists that every bench simulates
+layout: $(PEX) $(PASS_PEX)
 
 $(EXTRACTED): $(GDS) signoff/error_amp.toml | kit
 	$(SIGNOFF) extract signoff/error_amp.toml
 
+# Add RL's edge capacitance
 $(PEX): $(EXTRACTED) layout/edge_caps.py
 	python3 layout/edge_caps.py $(EXTRACTED) $@
 
 $(PASS_EXTRACTED): $(PASS_GDS) signoff/pass_stage.toml | kit
 	$(SIGNOFF) extract signoff/pass_stage.toml
+
+# Fold MP's 300 fingers into one line, which runs the benches about twice as fast
+$(PASS_FOLDED): $(PASS_EXTRACTED) layout/fold_fingers.py
+	python3 layout/fold_fingers.py $(PASS_EXTRACTED) $@
+
+# Add the well's junction to the substrate, which Magic does not extract
+$(PASS_PEX): $(PASS_FOLDED) $(PASS_GDS) layout/well_junction.py
+	$(PYTHON_EXE) layout/well_junction.py $(PASS_GDS) pass_stage vw $(PASS_FOLDED) $@
 
 # Render the drawn blocks for the documentation
 layout-png: $(GDS) $(PASS_GDS)

@@ -6,7 +6,8 @@ import re
 import sys
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 JUNCTIONS = ("ad", "as", "pd", "ps")
 MARKER = "* parallel fingers folded into one line each with m, by layout/fold_fingers.py"
 
@@ -38,14 +39,15 @@ def read_mosfet(text):
         if "=" not in word:
             raise Refused(f"cannot read transistor line: {text}")
         key, value = word.lower().split("=", 1)
-        if not NUMBER.fullmatch(value):
+        number = NUMBER.fullmatch(value)
+        if not number:
             raise Refused(f"cannot read {key} of transistor line: {text}")
-        parameters[key] = float(value)
+        parameters[key] = float(number[1]) * SUFFIX.get(number[2] or "", 1.0)
     for key in ("w", "l") + JUNCTIONS:
         if key not in parameters:
             raise Refused(f"no {key} on transistor line: {text}")
-    if parameters.get("m", 1.0) != 1.0:
-        raise Refused(f"transistor line already has m: {text}")
+    if parameters.get("m", 1.0) != 1.0 or parameters.get("mult", 1.0) != 1.0:
+        raise Refused(f"transistor line already has m or mult: {text}")
     return names[0], names[1], names[2], names[3], names[4], names[5], parameters
 
 
@@ -85,7 +87,8 @@ def fold(lines):
             sums["pd"] += parameters["ps" if swapped else "pd"]
             sums["ps"] += parameters["pd" if swapped else "ps"]
         junctions = " ".join(f"{key}={sums[key] / count:.6g}" for key in JUNCTIONS)
-        size = f"w={width:g} l={length:g}" + (f" m={count}" if count > 1 else "")
+        # Give mult as well, so the kit's mismatch is that of the average of the drawn fingers
+        size = f"w={width:g} l={length:g}" + (f" m={count} mult={count}" if count > 1 else "")
         folded.append(f"{members[0][0]} {first} {gate} {second} {bulk} {model} {junctions} {size}\n")
 
     body = [line for index, line in enumerate(lines) if index not in used]

@@ -42,8 +42,8 @@ def same_device(expected, found):
     (nodes, model, wanted), (other, other_model, parameters) = expected, found
     if model.lower() != other_model.lower() or nodes[1] != other[1] or nodes[3] != other[3]:
         return False
-    for key in ("w", "l", "m"):
-        if not near(parameters[key], wanted.get(key, 1.0)):
+    for key in ("w", "l", "m", "mult"):
+        if not near(parameters.get(key, 1.0), wanted.get(key, 1.0)):
             return False
     straight = [nodes[0], nodes[2]] == [other[0], other[2]]
     crossed = [nodes[0], nodes[2]] == [other[2], other[0]]

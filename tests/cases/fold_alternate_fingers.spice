@@ -1,5 +1,5 @@
 * expect devices 6 3
-* expect line vout pg vin vw sky130_fd_pr__pfet_g5v0d10v5 ad=2 as=1.125 pd=8 ps=4.5 w=10 l=0.5 m=4
+* expect line vout pg vin vw sky130_fd_pr__pfet_g5v0d10v5 ad=2 as=1.125 pd=8 ps=4.5 w=10 l=0.5 m=4 mult=4
 * expect line pg pg vin vw sky130_fd_pr__pfet_g5v0d10v5 ad=3 as=1.5 pd=12 ps=6 w=10 l=0.5
 * expect line gnd en_b dis gnd sky130_fd_pr__nfet_g5v0d10v5 ad=1 as=1 pd=5 ps=5 w=4 l=0.5
 * expect kept Cw0 pg vout 1e-15
