@@ -62,13 +62,6 @@ out += ["", "* feed-forward capacitor",
         "* capacitance to substrate acts on the tap about half as strongly as a capacitor at fb.",
         f"xcff fb vout sky130_fd_pr__cap_mim_m3_1 w={CFF_SIDE:g} l={CFF_SIDE:g} $ about 1 pF, flattest fb ratio up to 10 MHz"]
 
-out += ["", "* wire load estimates",
-        "* Neighbouring units are joined by straps a few um long, so 0.3 fF each."]
-for name in nodes[1:-1]:
-    out.append(f"c{name} {name} gnd {'2f' if name.startswith('tap') else '0.3f'}")
-for prefix, groups in (("pair", 8), ("quad", 4), ("half", 2)):
-    for g in range(groups):
-        out.append(f"c{prefix}{g} {prefix}{g} gnd 3f")
 out.append(".ends")
 open(OUT, "w").write("\n".join(out) + "\n")
 print(f"wrote {OUT}: {count} units, {n} switches, C_ff side {CFF_SIDE:g} um")

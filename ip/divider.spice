@@ -350,320 +350,4 @@ xms30 fb t3 half1 gnd sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4
 * Size it for about 2 x (0.3 pF input + tree + half the string's own capacitance), since the string's
 * capacitance to substrate acts on the tap about half as strongly as a capacitor at fb.
 xcff fb vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, flattest fb ratio up to 10 MHz
-
-* wire load estimates
-* Neighbouring units are joined by straps a few um long, so 0.3 fF each.
-cs1 s1 gnd 0.3f
-cs2 s2 gnd 0.3f
-cs3 s3 gnd 0.3f
-cs4 s4 gnd 0.3f
-cs5 s5 gnd 0.3f
-cs6 s6 gnd 0.3f
-cs7 s7 gnd 0.3f
-cs8 s8 gnd 0.3f
-cs9 s9 gnd 0.3f
-cs10 s10 gnd 0.3f
-cs11 s11 gnd 0.3f
-cs12 s12 gnd 0.3f
-cs13 s13 gnd 0.3f
-cs14 s14 gnd 0.3f
-cs15 s15 gnd 0.3f
-cs16 s16 gnd 0.3f
-cs17 s17 gnd 0.3f
-cs18 s18 gnd 0.3f
-cs19 s19 gnd 0.3f
-cs20 s20 gnd 0.3f
-cs21 s21 gnd 0.3f
-cs22 s22 gnd 0.3f
-cs23 s23 gnd 0.3f
-cs24 s24 gnd 0.3f
-cs25 s25 gnd 0.3f
-cs26 s26 gnd 0.3f
-cs27 s27 gnd 0.3f
-cs28 s28 gnd 0.3f
-cs29 s29 gnd 0.3f
-cs30 s30 gnd 0.3f
-cs31 s31 gnd 0.3f
-cs32 s32 gnd 0.3f
-cs33 s33 gnd 0.3f
-cs34 s34 gnd 0.3f
-cs35 s35 gnd 0.3f
-cs36 s36 gnd 0.3f
-cs37 s37 gnd 0.3f
-cs38 s38 gnd 0.3f
-cs39 s39 gnd 0.3f
-cs40 s40 gnd 0.3f
-cs41 s41 gnd 0.3f
-cs42 s42 gnd 0.3f
-cs43 s43 gnd 0.3f
-cs44 s44 gnd 0.3f
-cs45 s45 gnd 0.3f
-cs46 s46 gnd 0.3f
-cs47 s47 gnd 0.3f
-cs48 s48 gnd 0.3f
-cs49 s49 gnd 0.3f
-cs50 s50 gnd 0.3f
-cs51 s51 gnd 0.3f
-cs52 s52 gnd 0.3f
-cs53 s53 gnd 0.3f
-cs54 s54 gnd 0.3f
-cs55 s55 gnd 0.3f
-cs56 s56 gnd 0.3f
-cs57 s57 gnd 0.3f
-cs58 s58 gnd 0.3f
-cs59 s59 gnd 0.3f
-cs60 s60 gnd 0.3f
-cs61 s61 gnd 0.3f
-cs62 s62 gnd 0.3f
-cs63 s63 gnd 0.3f
-cs64 s64 gnd 0.3f
-cs65 s65 gnd 0.3f
-cs66 s66 gnd 0.3f
-cs67 s67 gnd 0.3f
-cs68 s68 gnd 0.3f
-cs69 s69 gnd 0.3f
-cs70 s70 gnd 0.3f
-cs71 s71 gnd 0.3f
-cs72 s72 gnd 0.3f
-cs73 s73 gnd 0.3f
-cs74 s74 gnd 0.3f
-cs75 s75 gnd 0.3f
-cs76 s76 gnd 0.3f
-cs77 s77 gnd 0.3f
-cs78 s78 gnd 0.3f
-cs79 s79 gnd 0.3f
-cs80 s80 gnd 0.3f
-cs81 s81 gnd 0.3f
-cs82 s82 gnd 0.3f
-cs83 s83 gnd 0.3f
-cs84 s84 gnd 0.3f
-cs85 s85 gnd 0.3f
-cs86 s86 gnd 0.3f
-cs87 s87 gnd 0.3f
-cs88 s88 gnd 0.3f
-cs89 s89 gnd 0.3f
-cs90 s90 gnd 0.3f
-cs91 s91 gnd 0.3f
-ctap0 tap0 gnd 2f
-ctap1 tap1 gnd 2f
-ctap2 tap2 gnd 2f
-ctap3 tap3 gnd 2f
-ctap4 tap4 gnd 2f
-ctap5 tap5 gnd 2f
-ctap6 tap6 gnd 2f
-ctap7 tap7 gnd 2f
-ctap8 tap8 gnd 2f
-ctap9 tap9 gnd 2f
-ctap10 tap10 gnd 2f
-ctap11 tap11 gnd 2f
-ctap12 tap12 gnd 2f
-ctap13 tap13 gnd 2f
-ctap14 tap14 gnd 2f
-ctap15 tap15 gnd 2f
-cs108 s108 gnd 0.3f
-cs109 s109 gnd 0.3f
-cs110 s110 gnd 0.3f
-cs111 s111 gnd 0.3f
-cs112 s112 gnd 0.3f
-cs113 s113 gnd 0.3f
-cs114 s114 gnd 0.3f
-cs115 s115 gnd 0.3f
-cs116 s116 gnd 0.3f
-cs117 s117 gnd 0.3f
-cs118 s118 gnd 0.3f
-cs119 s119 gnd 0.3f
-cs120 s120 gnd 0.3f
-cs121 s121 gnd 0.3f
-cs122 s122 gnd 0.3f
-cs123 s123 gnd 0.3f
-cs124 s124 gnd 0.3f
-cs125 s125 gnd 0.3f
-cs126 s126 gnd 0.3f
-cs127 s127 gnd 0.3f
-cs128 s128 gnd 0.3f
-cs129 s129 gnd 0.3f
-cs130 s130 gnd 0.3f
-cs131 s131 gnd 0.3f
-cs132 s132 gnd 0.3f
-cs133 s133 gnd 0.3f
-cs134 s134 gnd 0.3f
-cs135 s135 gnd 0.3f
-cs136 s136 gnd 0.3f
-cs137 s137 gnd 0.3f
-cs138 s138 gnd 0.3f
-cs139 s139 gnd 0.3f
-cs140 s140 gnd 0.3f
-cs141 s141 gnd 0.3f
-cs142 s142 gnd 0.3f
-cs143 s143 gnd 0.3f
-cs144 s144 gnd 0.3f
-cs145 s145 gnd 0.3f
-cs146 s146 gnd 0.3f
-cs147 s147 gnd 0.3f
-cs148 s148 gnd 0.3f
-cs149 s149 gnd 0.3f
-cs150 s150 gnd 0.3f
-cs151 s151 gnd 0.3f
-cs152 s152 gnd 0.3f
-cs153 s153 gnd 0.3f
-cs154 s154 gnd 0.3f
-cs155 s155 gnd 0.3f
-cs156 s156 gnd 0.3f
-cs157 s157 gnd 0.3f
-cs158 s158 gnd 0.3f
-cs159 s159 gnd 0.3f
-cs160 s160 gnd 0.3f
-cs161 s161 gnd 0.3f
-cs162 s162 gnd 0.3f
-cs163 s163 gnd 0.3f
-cs164 s164 gnd 0.3f
-cs165 s165 gnd 0.3f
-cs166 s166 gnd 0.3f
-cs167 s167 gnd 0.3f
-cs168 s168 gnd 0.3f
-cs169 s169 gnd 0.3f
-cs170 s170 gnd 0.3f
-cs171 s171 gnd 0.3f
-cs172 s172 gnd 0.3f
-cs173 s173 gnd 0.3f
-cs174 s174 gnd 0.3f
-cs175 s175 gnd 0.3f
-cs176 s176 gnd 0.3f
-cs177 s177 gnd 0.3f
-cs178 s178 gnd 0.3f
-cs179 s179 gnd 0.3f
-cs180 s180 gnd 0.3f
-cs181 s181 gnd 0.3f
-cs182 s182 gnd 0.3f
-cs183 s183 gnd 0.3f
-cs184 s184 gnd 0.3f
-cs185 s185 gnd 0.3f
-cs186 s186 gnd 0.3f
-cs187 s187 gnd 0.3f
-cs188 s188 gnd 0.3f
-cs189 s189 gnd 0.3f
-cs190 s190 gnd 0.3f
-cs191 s191 gnd 0.3f
-cs192 s192 gnd 0.3f
-cs193 s193 gnd 0.3f
-cs194 s194 gnd 0.3f
-cs195 s195 gnd 0.3f
-cs196 s196 gnd 0.3f
-cs197 s197 gnd 0.3f
-cs198 s198 gnd 0.3f
-cs199 s199 gnd 0.3f
-cthird third gnd 0.3f
-cs201 s201 gnd 0.3f
-cs202 s202 gnd 0.3f
-cs203 s203 gnd 0.3f
-cs204 s204 gnd 0.3f
-cs205 s205 gnd 0.3f
-cs206 s206 gnd 0.3f
-cs207 s207 gnd 0.3f
-cs208 s208 gnd 0.3f
-cs209 s209 gnd 0.3f
-cs210 s210 gnd 0.3f
-cs211 s211 gnd 0.3f
-cs212 s212 gnd 0.3f
-cs213 s213 gnd 0.3f
-cs214 s214 gnd 0.3f
-cs215 s215 gnd 0.3f
-cs216 s216 gnd 0.3f
-cs217 s217 gnd 0.3f
-cs218 s218 gnd 0.3f
-cs219 s219 gnd 0.3f
-cs220 s220 gnd 0.3f
-cs221 s221 gnd 0.3f
-cs222 s222 gnd 0.3f
-cs223 s223 gnd 0.3f
-cs224 s224 gnd 0.3f
-cs225 s225 gnd 0.3f
-cs226 s226 gnd 0.3f
-cs227 s227 gnd 0.3f
-cs228 s228 gnd 0.3f
-cs229 s229 gnd 0.3f
-cs230 s230 gnd 0.3f
-cs231 s231 gnd 0.3f
-cs232 s232 gnd 0.3f
-cs233 s233 gnd 0.3f
-cs234 s234 gnd 0.3f
-cs235 s235 gnd 0.3f
-cs236 s236 gnd 0.3f
-cs237 s237 gnd 0.3f
-cs238 s238 gnd 0.3f
-cs239 s239 gnd 0.3f
-cs240 s240 gnd 0.3f
-cs241 s241 gnd 0.3f
-cs242 s242 gnd 0.3f
-cs243 s243 gnd 0.3f
-cs244 s244 gnd 0.3f
-cs245 s245 gnd 0.3f
-cs246 s246 gnd 0.3f
-cs247 s247 gnd 0.3f
-cs248 s248 gnd 0.3f
-cs249 s249 gnd 0.3f
-cs250 s250 gnd 0.3f
-cs251 s251 gnd 0.3f
-cs252 s252 gnd 0.3f
-cs253 s253 gnd 0.3f
-cs254 s254 gnd 0.3f
-cs255 s255 gnd 0.3f
-cs256 s256 gnd 0.3f
-cs257 s257 gnd 0.3f
-cs258 s258 gnd 0.3f
-cs259 s259 gnd 0.3f
-cs260 s260 gnd 0.3f
-cs261 s261 gnd 0.3f
-cs262 s262 gnd 0.3f
-cs263 s263 gnd 0.3f
-cs264 s264 gnd 0.3f
-cs265 s265 gnd 0.3f
-cs266 s266 gnd 0.3f
-cs267 s267 gnd 0.3f
-cs268 s268 gnd 0.3f
-cs269 s269 gnd 0.3f
-cs270 s270 gnd 0.3f
-cs271 s271 gnd 0.3f
-cs272 s272 gnd 0.3f
-cs273 s273 gnd 0.3f
-cs274 s274 gnd 0.3f
-cs275 s275 gnd 0.3f
-cs276 s276 gnd 0.3f
-cs277 s277 gnd 0.3f
-cs278 s278 gnd 0.3f
-cs279 s279 gnd 0.3f
-cs280 s280 gnd 0.3f
-cs281 s281 gnd 0.3f
-cs282 s282 gnd 0.3f
-cs283 s283 gnd 0.3f
-cs284 s284 gnd 0.3f
-cs285 s285 gnd 0.3f
-cs286 s286 gnd 0.3f
-cs287 s287 gnd 0.3f
-cs288 s288 gnd 0.3f
-cs289 s289 gnd 0.3f
-cs290 s290 gnd 0.3f
-cs291 s291 gnd 0.3f
-cs292 s292 gnd 0.3f
-cs293 s293 gnd 0.3f
-cs294 s294 gnd 0.3f
-cs295 s295 gnd 0.3f
-cs296 s296 gnd 0.3f
-cs297 s297 gnd 0.3f
-cs298 s298 gnd 0.3f
-cs299 s299 gnd 0.3f
-cpair0 pair0 gnd 3f
-cpair1 pair1 gnd 3f
-cpair2 pair2 gnd 3f
-cpair3 pair3 gnd 3f
-cpair4 pair4 gnd 3f
-cpair5 pair5 gnd 3f
-cpair6 pair6 gnd 3f
-cpair7 pair7 gnd 3f
-cquad0 quad0 gnd 3f
-cquad1 quad1 gnd 3f
-cquad2 quad2 gnd 3f
-cquad3 quad3 gnd 3f
-chalf0 half0 gnd 3f
-chalf1 half1 gnd 3f
 .ends
