@@ -12,6 +12,9 @@ KIT := $(PDK_ROOT)/sky130A
 GDS := build/gds/error_amp.gds
 EXTRACTED := build/extracted/error_amp.spice
 PEX := build/pex/error_amp.spice
+DIVIDER_GDS := build/gds/divider.gds
+DIVIDER_EXTRACTED := build/extracted/divider.spice
+DIVIDER_PEX := build/pex/divider.spice
 
 .PHONY: all regulator sim check model signoff gds layout layout-png datasheet clean kit
 .DELETE_ON_ERROR:
@@ -43,19 +46,23 @@ model: layout
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/error_amp.toml
+	$(SIGNOFF) run signoff/divider.toml
 
 # Check for the process kit
 kit:
 	@test -d "$(KIT)" || { echo "missing process kit at $(KIT), set PDK_ROOT to the folder that holds sky130A"; exit 1; }
 
-# Draw the error amplifier
-gds: $(GDS)
+# Draw the error amplifier and the divider
+gds: $(GDS) $(DIVIDER_GDS)
 
 $(GDS): layout/error_amp.py | kit
 	$(PYTHON_EXE) layout/error_amp.py $@
 
-# Extract it and add RL's edge capacitance, the netlist that every bench simulates
-layout: $(PEX)
+$(DIVIDER_GDS): layout/divider.py | kit
+	$(PYTHON_EXE) layout/divider.py $@
+
+# Extract them and add the res_high_po edge capacitance, the netlists that every bench simulates
+layout: $(PEX) $(DIVIDER_PEX)
 
 $(EXTRACTED): $(GDS) signoff/error_amp.toml | kit
 	$(SIGNOFF) extract signoff/error_amp.toml
@@ -63,9 +70,16 @@ $(EXTRACTED): $(GDS) signoff/error_amp.toml | kit
 $(PEX): $(EXTRACTED) layout/edge_caps.py
 	python3 layout/edge_caps.py $(EXTRACTED) $@
 
-# Render the error amplifier's layout for the documentation
-layout-png: $(GDS)
+$(DIVIDER_EXTRACTED): $(DIVIDER_GDS) signoff/divider.toml | kit
+	$(SIGNOFF) extract signoff/divider.toml -D pex=
+
+$(DIVIDER_PEX): $(DIVIDER_EXTRACTED) layout/edge_caps.py
+	python3 layout/edge_caps.py $(DIVIDER_EXTRACTED) $@
+
+# Render the drawn layouts for the documentation
+layout-png: $(GDS) $(DIVIDER_GDS)
 	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=$(GDS) -rd png=doc/error_amp_layout.png
+	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=$(DIVIDER_GDS) -rd png=doc/divider_layout.png
 
 # Run the datasheet's benches and draw its curves into doc/
 datasheet: layout

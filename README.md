@@ -134,7 +134,9 @@ Run the project's own tests (the measurement scripts against signals with known 
 
 `make sim BENCH=loop CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off on both configurations, as CI does with `.ci/run`. `make model CORNER=tt` characterises the model at one corner and holds it to the transistors, and `make datasheet` runs the datasheet's benches (18 `signoff sim` runs, three at a time, about 7 minutes) and redraws `doc/curve_*.png` with `doc/datasheet_plots.py`, installing matplotlib with pip when it is missing.
 
-`make layout` draws the error amplifier into `build/gds/error_amp.gds` with KLayout's Python module, extracts it with `signoff extract` and adds RL's edge capacitance, giving `build/pex/error_amp.spice`, the netlist that every bench simulates. `make`, `make sim` and `make signoff` run it first, and it redraws and re-extracts only when `layout/error_amp.py`, `layout/edge_caps.py` or `signoff/error_amp.toml` has changed since the last build. Before it draws, it stops with the missing path if `$PDK_ROOT/sky130A` does not exist (`PDK_ROOT` defaults to `/opt/pdk`, as in CI). `make layout-png` renders the GDS into `doc/error_amp_layout.png` with KLayout.
+`make layout` draws the error amplifier and the divider into `build/gds/` with KLayout's Python module, extracts them with `signoff extract` and adds the res_high_po edge capacitance, giving `build/pex/error_amp.spice` and `build/pex/divider.spice`. `make`, `make sim` and `make signoff` run it first, and it redraws and re-extracts a block only when its script, `layout/edge_caps.py` or its configuration has changed since the last build. Before it draws, it stops with the missing path if `$PDK_ROOT/sky130A` does not exist (`PDK_ROOT` defaults to `/opt/pdk`, as in CI). `make layout-png` renders the two layouts into `doc/error_amp_layout.png` and `doc/divider_layout.png` with KLayout.
+
+The divider is signed off alone by `signoff run signoff/divider.toml` (DRC, LVS, its extraction with the edge capacitance, and the fb ratio at 2 MHz at three corners). Note that `signoff extract` refuses to run while the `extracted` file named in a configuration is missing, so the Makefile extracts the divider with `-D pex=` and adds the edge capacitance afterwards.
 
 ## Layout of the project
 
