@@ -20,7 +20,7 @@ The error amplifier has two stages. An NMOS pair with cascodes drives a PMOS mir
 
 Around that loop, the bias block holds a soft start that charges the output in about 70 us from the level where it stands, timed by a res_high_po resistor and a MIM capacitor and injecting current into the divider while its ramp lies below half of vref. Once the ramp is well past half, a latch puts the soft start to sleep until en next rises. The pass stage keeps MP and MD in an n-well held at the higher of vin and vout and turns MP off when vin falls below vout. The control block pulls every open input pin low without bias, and the divider's trim tree takes its code in Gray order, so a one-code write changes one pin.
 
-The error amplifier is drawn by `layout/error_amp.py` and simulated in every bench as Magic's extraction with RL's edge capacitance added. The other blocks are simulated as schematics with estimated wire loads.
+The error amplifier and the divider are drawn by `layout/error_amp.py` and `layout/divider.py` and simulated in every bench as Magic's extraction with the res_high_po edge capacitance added. The other blocks are simulated as schematics with estimated wire loads.
 
 `model/kontra_rail.sv` is a real-number SystemVerilog model of the top cell, for Icarus Verilog and Verilator. Its parameters come from block runs of the transistors at each corner, made by the `model` bench. The datasheet, `doc/datasheet.md`, describes its equations and use beside the regulator's figures and curves.
 
