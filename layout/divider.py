@@ -598,9 +598,18 @@ def main():
         for index, tap in enumerate(heads):
             taps[tap] = array.channel[side][index]
 
-    # Place the tree beside the array's right side tracks, leaving room for six of them
+    # The upper string's last unit joins tap0, the lower string's first leaves the centre row
+    last = array.upper[-1]
+    x_last, y_last = array.head_stack(last, last.exit)
+    tap0_y = bottom_taps[0]
+    extra = [{"side": "left", "string": "U", "ends": [("U", x_last, y_last), ("T", array.x(-1), tap0_y)]}]
+    array.draw_side_links(extra)
+    if max(array.side_tracks.values()) > 6:
+        raise ValueError("more side tracks than the floorplan leaves room for")
+
+    # Place the tree beside the array's right side tracks
     tree = Tree(c)
-    tree_left = array.side_x("right", 6) + 2000
+    tree_left = array.side_x("right", array.side_tracks["right"]) + 1200
     gate_top = array.channel["bottom"][-1] - 1000
     tree.draw(tree_left, top_taps, bottom_taps, gate_top)
     if tree.sd_top + 350 > array.channel["top"][0] - TRACK_WIDTH // 2:
@@ -616,15 +625,6 @@ def main():
         if tap == 0:
             x_start = array.side_x("left", 0) - 2 * SIDE_PITCH
         c.hwire(MET2, x_start, x_end, y)
-
-    # The upper string's last unit joins tap0, the lower string's first leaves the centre row
-    last = array.upper[-1]
-    x_last, y_last = array.head_stack(last, last.exit)
-    tap0_y = bottom_taps[0]
-    extra = [{"side": "left", "string": "U", "ends": [("U", x_last, y_last), ("T", array.x(-1), tap0_y)]}]
-    array.draw_side_links(extra)
-    if max(array.side_tracks.values()) > 6:
-        raise ValueError("more side tracks than the floorplan leaves room for")
 
     # Tie the lower string's end to the ring
     end = array.lower[-1]
@@ -665,15 +665,19 @@ def main():
         c.vwire(MET2, x_drop, y_drop, pin_y)
         c.label(MET2_LABEL, net, x_drop, pin_y)
 
-    # Feed-forward capacitor beside the root; fb climbs to met4 at its own stack
-    cap_left = tree.drops["t3"][0] + CAP_CLEARANCE
-    plates = draw_capacitor(c, cap_left, 0)
+    # Feed-forward capacitor under the tree's root end, left of the trim lines; fb climbs to met4 at
+    # its own stack and comes down to the top plate
     fb_x, fb_y = tree.fb_x, tree.fb_y
+    cap_right = tree.drops["gnd"][0] - CAP_CLEARANCE
+    cap_top = tree.gate_bottom - 2000
+    plates = draw_capacitor(c, cap_right - CAP_SIDE, cap_top - CAP_SIDE // 2)
     c.stack(fb_x, fb_y, 1, 4)
-    c.hwire(MET4, fb_x, plates[0] + 1000, fb_y, 800)
+    c.vwire(MET4, fb_x, fb_y, plates[3] - 1000, 800)
+    c.hwire(MET4, fb_x, plates[2] - 1000, plates[3] - 1000, 800)
     c.label(MET2_LABEL, "fb", fb_x, fb_y)
 
-    # vout: from the first unit out to the left edge, then on met3 along the top to the bottom plate
+    # vout: from the first unit out to the left edge, then on met3 along the top and down the right
+    # edge to the bottom plate
     first = array.upper[0]
     x_first, y_first = array.head_stack(first, first.entry)
     vout_x = array.side_x("left", array.side_tracks["left"]) - SIDE_PITCH
@@ -682,9 +686,11 @@ def main():
     c.label(MET2_LABEL, "vout", vout_x, y_first)
     bus = array.ring_outer[3] + 2000
     c.vwire(MET3, vout_x, y_first, bus, 1000)
-    plate_x = (plates[0] + plates[2]) // 2
-    c.hwire(MET3, vout_x, plate_x, bus, 1000)
-    c.vwire(MET3, plate_x, bus, plates[3], 1000)
+    edge_x = tree.drops["t3"][0] + 1500
+    plate_y = (plates[1] + plates[3]) // 2
+    c.hwire(MET3, vout_x, edge_x, bus, 1000)
+    c.vwire(MET3, edge_x, bus, plate_y, 1000)
+    c.hwire(MET3, edge_x, plates[2], plate_y, 1000)
 
     # Mark the whole cell as thick oxide
     box = cell.bbox()
