@@ -16,6 +16,9 @@ PASS_GDS := build/gds/pass_stage.gds
 PASS_EXTRACTED := build/extracted/pass_stage.spice
 PASS_FOLDED := build/folded/pass_stage.spice
 PASS_PEX := build/pex/pass_stage.spice
+DIVIDER_GDS := build/gds/divider.gds
+DIVIDER_EXTRACTED := build/extracted/divider.spice
+DIVIDER_PEX := build/pex/divider.spice
 
 .PHONY: all regulator sim check model signoff gds layout layout-png datasheet clean kit
 .DELETE_ON_ERROR:
@@ -36,7 +39,7 @@ sim: layout
 check:
 	python3 tests/run_measures.py
 	python3 tests/run_edge_caps.py
-	python3 tests/run_pass_extraction.py
+	python3 tests/run_extraction_scripts.py
 	python3 tests/run_datasheet.py
 	python3 tests/run_model.py
 	python3 tests/run_paths.py
@@ -50,13 +53,14 @@ signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/error_amp.toml
 	$(SIGNOFF) run signoff/pass_stage.toml
+	$(SIGNOFF) run signoff/divider.toml
 
 # Check for the process kit
 kit:
 	@test -d "$(KIT)" || { echo "missing process kit at $(KIT), set PDK_ROOT to the folder that holds sky130A"; exit 1; }
 
-# Draw the error amplifier and the pass stage
-gds: $(GDS) $(PASS_GDS)
+# Draw the error amplifier, the pass stage and the divider
+gds: $(GDS) $(PASS_GDS) $(DIVIDER_GDS)
 
 $(GDS): layout/error_amp.py | kit
 	$(PYTHON_EXE) layout/error_amp.py $@
@@ -64,8 +68,11 @@ $(GDS): layout/error_amp.py | kit
 $(PASS_GDS): layout/pass_stage.py | kit
 	$(PYTHON_EXE) layout/pass_stage.py $@
 
-# Extract both into the netlists that every bench simulates
-layout: $(PEX) $(PASS_PEX)
+$(DIVIDER_GDS): layout/divider.py | kit
+	$(PYTHON_EXE) layout/divider.py $@
+
+# Extract them into the netlists that every bench simulates
+layout: $(PEX) $(PASS_PEX) $(DIVIDER_PEX)
 
 $(EXTRACTED): $(GDS) signoff/error_amp.toml | kit
 	$(SIGNOFF) extract signoff/error_amp.toml
@@ -85,10 +92,18 @@ $(PASS_FOLDED): $(PASS_EXTRACTED) layout/fold_fingers.py
 $(PASS_PEX): $(PASS_FOLDED) $(PASS_GDS) layout/well_junction.py
 	$(PYTHON_EXE) layout/well_junction.py $(PASS_GDS) pass_stage vw $(PASS_FOLDED) $@
 
+$(DIVIDER_EXTRACTED): $(DIVIDER_GDS) signoff/divider.toml | kit
+	$(SIGNOFF) extract signoff/divider.toml
+
+# Add the stripes' edge capacitance
+$(DIVIDER_PEX): $(DIVIDER_EXTRACTED) layout/edge_caps.py
+	python3 layout/edge_caps.py $(DIVIDER_EXTRACTED) $@
+
 # Render the drawn blocks for the documentation
-layout-png: $(GDS) $(PASS_GDS)
+layout-png: $(GDS) $(PASS_GDS) $(DIVIDER_GDS)
 	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=$(GDS) -rd png=doc/error_amp_layout.png
 	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=$(PASS_GDS) -rd png=doc/pass_stage_layout.png
+	$(KLAYOUT) -zz -r doc/render_layout.py -rd gds=$(DIVIDER_GDS) -rd png=doc/divider_layout.png
 
 # Run the datasheet's benches and draw its curves into doc/
 datasheet: layout

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Finger folding and well junction tests"""
+"""Extraction script tests"""
 
 import re
 import subprocess
@@ -162,14 +162,14 @@ def main():
                 misses[name] = reason.strip()
 
     failed, listed, passed = [], [], 0
+    judges = {"fold": judge_fold, "junction": judge_junction}
     cases = sorted(CASES.glob("fold_*.spice")) + sorted(CASES.glob("junction_*.txt"))
     if not cases:
-        print("no fold or junction cases found")
+        print("no extraction script cases found")
         return 1
     for case in cases:
         with tempfile.TemporaryDirectory() as scratch:
-            judge = judge_fold if case.name.startswith("fold_") else judge_junction
-            faults = judge(case, Path(scratch))
+            faults = judges[case.name.split("_")[0]](case, Path(scratch))
         if not faults:
             passed += 1
             print(f"pass  {case.name}")
@@ -181,7 +181,7 @@ def main():
             print(f"FAIL  {case.name}")
             for fault in faults:
                 print(f"      {fault}")
-    print(f"pass extraction scripts: {passed} passed, {len(listed)} listed misses, {len(failed)} failed")
+    print(f"extraction scripts: {passed} passed, {len(listed)} listed misses, {len(failed)} failed")
     return 1 if failed else 0
 
 

@@ -20,7 +20,7 @@ The error amplifier has two stages. An NMOS pair with cascodes drives a PMOS mir
 
 Around that loop, the bias block holds a soft start that charges the output in about 70 us from the level where it stands, timed by a res_high_po resistor and a MIM capacitor and injecting current into the divider while its ramp lies below half of vref. Once the ramp is well past half, a latch puts the soft start to sleep until en next rises. The pass stage keeps MP and MD in an n-well held at the higher of vin and vout and turns MP off when vin falls below vout. The control block pulls every open input pin low without bias, and the divider's trim tree takes its code in Gray order, so a one-code write changes one pin.
 
-The error amplifier is drawn by `layout/error_amp.py` and simulated in every bench as Magic's extraction with RL's edge capacitance added. The other blocks are simulated as schematics with estimated wire loads.
+The error amplifier and the divider are drawn by `layout/error_amp.py` and `layout/divider.py` and simulated in every bench as Magic's extraction with the res_high_po edge capacitance added. The other blocks are simulated as schematics with estimated wire loads.
 
 `model/kontra_rail.sv` is a real-number SystemVerilog model of the top cell, for Icarus Verilog and Verilator. Its parameters come from block runs of the transistors at each corner, made by the `model` bench. The datasheet, `doc/datasheet.md`, describes its equations and use beside the regulator's figures and curves.
 
@@ -134,7 +134,9 @@ Run the project's own tests (the measurement scripts against signals with known 
 
 `make sim BENCH=loop CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off on both configurations, as CI does with `.ci/run`. `make model CORNER=tt` characterises the model at one corner and holds it to the transistors, and `make datasheet` runs the datasheet's benches (18 `signoff sim` runs, three at a time, about 7 minutes) and redraws `doc/curve_*.png` with `doc/datasheet_plots.py`, installing matplotlib with pip when it is missing.
 
-`make layout` draws the error amplifier into `build/gds/error_amp.gds` with KLayout's Python module, extracts it with `signoff extract` and adds RL's edge capacitance, giving `build/pex/error_amp.spice`, the netlist that every bench simulates. `make`, `make sim` and `make signoff` run it first, and it redraws and re-extracts only when `layout/error_amp.py`, `layout/edge_caps.py` or `signoff/error_amp.toml` has changed since the last build. Before it draws, it stops with the missing path if `$PDK_ROOT/sky130A` does not exist (`PDK_ROOT` defaults to `/opt/pdk`, as in CI). `make layout-png` renders the GDS into `doc/error_amp_layout.png` with KLayout.
+`make layout` draws the error amplifier and the divider into `build/gds/` with KLayout's Python module, extracts them with `signoff extract` and adds the res_high_po edge capacitance, giving `build/pex/error_amp.spice` and `build/pex/divider.spice`. `make`, `make sim` and `make signoff` run it first, and it redraws and re-extracts a block only when its script, `layout/edge_caps.py` or its configuration has changed since the last build. Before it draws, it stops with the missing path if `$PDK_ROOT/sky130A` does not exist (`PDK_ROOT` defaults to `/opt/pdk`, as in CI). `make layout-png` renders the two layouts into `doc/error_amp_layout.png` and `doc/divider_layout.png` with KLayout.
+
+The divider is signed off alone by `signoff run signoff/divider.toml` (DRC, LVS, its extraction with the edge capacitance, and the fb ratio at 2 MHz at three corners). Note that `signoff extract` refuses to run while the `extracted` file named in a configuration is missing, so the Makefile extracts the divider with `-D pex=` and adds the edge capacitance afterwards.
 
 ## Layout of the project
 
