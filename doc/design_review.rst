@@ -675,3 +675,93 @@ Dropout over mismatch
 ---------------------
 
 Row dropout_mismatch holds the output at 2.1 V in and 10 mA to at least 1.764 V over 40 mismatch draws with fixed seeds, at slow and fast, each at -40 C and 85 C (``dropout``). In the sign-off run that gives the datasheet's electrical characteristics the worst draw reads 1.7785 V at slow and 85 C, 1.7797 V at slow and -40 C, 1.7813 V at fast and 85 C and 1.7823 V at fast and -40 C, each above 1.764 V. The plan quoted a loss of about 6 mV in the worst draw at slow and 85 C with the pins and rails work. Comparing the same draws before and after that work showed that it came from a new order of the draws, not from the circuit: with each device's draw held, the two circuits agree within 17 uV (``doc/failures/bench-dropout-mismatch-draw-order.md``). The latch's devices, added to bias ahead of the amplifier, moved the draws once more, so this run's worst draws are not the note's; the note's last paragraph gives them.
+
+Cases from the review of the plan for the whole macro
+-----------------------------------------------------
+
+The plan for drawing the whole macro was reviewed before any of it was drawn, by reading the plan, the built circuit, the drawn amplifier's script, the configurations, the kit's technology LEF, Magic's tech file and netgen's setup, with hand calculations and one AC run of the divider alone. MR2 and MR3 below are built with the pass stage and the divider. MR1, the wiring between blocks, needs the top cell and stands open in ``signoff/pending`` (row review_MR1), as does the Kelvin sense of MR2 (row review_MR2). The results come from one ``signoff run signoff/kontra_rail.toml`` over the five corners on a clean clone of the commit that drew both blocks, with the error amplifier, the pass stage and the divider as extracted and the bias and control as schematics, and from ``signoff run`` of each block's own configuration in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 12 24 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - MR2
+     - No resistance is extracted, so the pass device's straps, columns and vias go unchecked. Drawn with the amplifier's island routine, each source and drain column of MP would be a 0.17 um li1 strap with one mcon, about 23 mV a side at 10 mA and 0.53 mA a mcon at the 80 mA limit, against a slow-corner dropout margin near 20 mV. LVS merges a misplaced divider sense into vout, so that slip passes every check too.
+     - Silently eats the dropout margin and overloads the cuts in a short
+     - ``layout/pass_stage.py`` draws MP as 7 rows of 43 gates with n-tap strips between the rows, a met1 strap 0.29 um wide with 27 mcons on every column, 8 vias a column into met2 bars, and vin and vout on met3 straps 19.78 um wide at the bottom edge. MD is the middle gate of the middle row and shares its vin column with an MP finger. ``layout/pass_paths.py`` solves each path's drawn metal, tile by tile, with the technology LEF's sheet and cut resistances, from every finger to the label, and gives each strap, column and cut array its own current.
+     - ``pass_paths``: 151 mOhm on vin and 145 mOhm on vout from the worst finger, 2.97 mV together at 10 mA (row pass_path_drop, at most 7 mV) and 23.7 mV at 80 mA. At 80 mA the worst met1 column runs at 0.36 of its limit, the worst cut array at 0.23 (a via array of 8) and the met3 straps at 0.59 (rows pass_column_em, pass_cut_em, pass_strap_em, at most 1). The single worst via2 reaches 0.55 of its limit. ``dropout`` on the drawn pass stage, every corner: 1.7847 V at worst (slow_passives_low, 85 C), 1.7817 V less the paths' 2.97 mV, and 1.7783 V over 40 draws (row dropout_mismatch), 1.7753 V less the drop, both above 1.764 V. ``startup``: the current limit with vout shorted is 37.4 mA (slow) to 79.5 mA (fast), 62.6 mA at tt (row current_limit, 32 mA to 80 mA). The pass stage's own row holds MP over MD at 207.9 (slow) to 215.6 (fast) with 47 uA into MD and vout 300 mV below vin (``signoff/pass_stage.toml``, row pass_ratio, 200 to 224).
+   * - MR3
+     - The pass well's junction to the substrate sat in the pass stage's schematic as a diode. Magic extracts no device for an n-well over the substrate and LVS refuses an element the layout lacks, so the drawn pass stage could not pass LVS with it, and without it no bench would see the junction.
+     - Blocks LVS, or loses the junction from every bench
+     - The junction left the schematic. ``layout/well_junction.py`` measures the drawn well of net vw (one merged shape, 4,774 um2 and 305.7 um) and adds it to the extraction as a 606 fF capacitor from the kit's ps2nw area and sidewall figures at zero bias and tt. It is a capacitor because the extraction's match refused a diode (``model__parasitic__diode_ps2dn: 1 in the layout, 0 in the schematic``). At 3.3 V of reverse bias the junction has about half that capacitance, and its leakage is no longer simulated.
+     - ``signoff run signoff/pass_stage.toml``: LVS matches. ``reverse`` on the extraction, every corner: at most 7.07 uA out of vin as vin falls (slow, row reverse_peak, was 6.71 uA on the schematic) and at most 619 nA with vout held and vin at 0 V or 1.0 V (row reverse_held).
+
+The planted layout fault ``tests/faults/pass_tap_strips_missing.patch`` leaves the n-tap strips between MP's rows out, and Magic's LU.3 check catches it with 75 errors in the faults check of ``signoff run signoff/pass_stage.toml``. The divider's fault ``tests/faults/divider_cap_contacts.patch`` leaves the feed-forward capacitor's via3 array out, which LVS catches in ``signoff run signoff/divider.toml``.
+
+Drawn pass stage and divider
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Pass stage
+     - Divider
+   * - Size
+     - 51.3 um by 175.2 um (8,983 um2)
+     - 171.5 um by 95.7 um (16,409 um2)
+   * - Devices drawn
+     - 301 pass fingers and 16 shorted dummies in MP's array, the selector and reverse PMOS in the same n-well, rsh as 25 stripes of 40 um
+     - 300 units and 150 dummy stripes tied to gnd, 30 native switches, the 22 um MIM
+   * - Wiring capacitance (Magic)
+     - 1,730 fF, of which 381 fF on pg (145 fF to vin, 140 fF to vout)
+     - 714 fF, and 125 fF of edge capacitance added by ``layout/edge_caps.py``; fb carries 48 fF, 42 fF of it to vout
+   * - Own row
+     - pass_ratio 207.9 (slow) to 215.6 (fast)
+     - divider_2meg 3.77 dB (slow) to 4.25 dB (fast), 3.52 dB at DC
+   * - In the regulator's benches
+     - Magic's extraction with MP's 300 fingers folded into one line with m and mult (``layout/fold_fingers.py``) and the well's junction added
+     - Magic's extraction with the edge capacitance added
+
+The divider's units are in common-centroid order: the bottom half of the array is the top half turned by 180 degrees, so the upper string's centroid lies at the array's centre, and the lower string's, with its odd count of 193, lies 0.039 of a stripe pitch off it. The tap string is in the middle row with the native tree beside it, and the MIM's top plate is on fb under the tree's root.
+
+Folding sets ``mult`` beside ``m``, because the kit divides each device's mismatch by the square root of ``mult``. The folded MP then draws the mismatch of the average of 300 fingers, as the drawn array does, where the schematic's ``m=300`` alone gives every finger the same draw of one finger's spread. On dropout at slow, 85 C, over 40 draws, the folded extraction gives a worst draw of 1.78031 V and the unfolded one 1.78029 V, and pg's spread over the draws is about a tenth of the schematic's. Folding takes the reverse bench at tt from 66 s to 30 s.
+
+Between the last sign-off run on schematics and this one, the rows moved as follows. Every other row moved by less than its last printed digit or within the mismatch draws' noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 18 38
+
+   * - Row
+     - Schematic pass stage and divider
+     - Drawn
+     - Why
+   * - phase_margin
+     - 79.9 deg (fast, -40 C, 10 mA)
+     - 79.0 deg (same)
+     - The drawn string loads its nodes with about 250 fF to ground, mostly the poly of the 2.4 um contact heads, against 0.3 fF a node estimated, which lags fb near the 0.45 MHz crossover (``doc/failures/divider-layout-string-load.md``)
+   * - psrr_100k
+     - 41.1 dB
+     - 40.8 dB (fast_passives_high)
+     - The divider: with it as schematic and the pass stage drawn the bench reads 41.14 dB, with the pass stage as schematic and the divider drawn 40.80 dB (single ``signoff sim`` runs of ``psrr`` at fast_passives_high)
+   * - restart_input_current
+     - 37.0 mA (fast)
+     - 38.2 mA (fast)
+     - The pass stage: with the divider as schematic the bench reads 38.24 mA, with the pass stage as schematic 37.24 mA. Taking pg's coupling capacitors out of the extraction gives 37.95 mA, and taking the well's junction out 38.21 mA, so the rest comes from the drawn devices' junctions on pg, among them the shorted dummies' (single ``signoff sim`` runs of ``startup`` at fast on edited copies of the extraction)
+   * - trim_excursion
+     - 0.36 mV
+     - 0.87 mV (fast_passives_high)
+     - The divider: with it as schematic the bench reads 0.34 mV, with only the divider drawn 0.90 mV (single ``signoff sim`` runs of ``trim_skew`` at fast_passives_high). The drawn taps carry 54 fF to ground and the tree's nets more than the schematic's estimates of 2 fF a tap and 3 fF a tree node, and the step moves that charge
+   * - reverse_peak
+     - 6.71 uA (slow)
+     - 7.07 uA (slow)
+     - The well's junction is now a linear 606 fF capacitor, where the stand-in diode gave 730 fF at zero bias that fell with bias
+
+The drawn divider doubles the time of most transient benches: the reverse bench at tt takes 64 s with it and 34 s with the divider as schematic (single ``signoff sim`` runs). Its 1,899 coupling capacitors between nets other than gnd account for about 21 s of that, and the 150 dummy stripes for none. The sign-off run took 1,157 s and 129 CPU minutes on 8 cores, against 704 s and 72 CPU minutes on schematics, so a 2-core machine would need more than an hour. The coupling capacitors were kept, because removing or grounding them changes what the rows measure.
