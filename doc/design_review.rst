@@ -764,4 +764,4 @@ Between the last sign-off run on schematics and this one, the rows moved as foll
      - 7.07 uA (slow)
      - The well's junction is now a linear 606 fF capacitor, where the stand-in diode gave 730 fF at zero bias that fell with bias
 
-The drawn divider doubles the time of most transient benches: the reverse bench at tt takes 64 s with it and 34 s with the divider as schematic (single ``signoff sim`` runs). Its 1,899 coupling capacitors between nets other than gnd account for about 21 s of that, and the 150 dummy stripes for none. The sign-off run took 1,157 s and 129 CPU minutes on 8 cores, against 704 s and 72 CPU minutes on schematics, so a 2-core machine would need more than an hour. The coupling capacitors were kept, because removing or grounding them changes what the rows measure.
+The drawn divider doubles the time of most transient benches: the reverse bench at tt takes 64 s with it and 34 s with the divider as schematic (single ``signoff sim`` runs). Its 1,899 coupling capacitors between nets other than gnd account for about 21 s of that, and the 150 dummy stripes for none. The sign-off run took 1,157 s and 129 CPU minutes on 8 cores, against 704 s and 72 CPU minutes on schematics, and a second CI run, on the commit that gives these figures in the documents, took 1,084 s and 119 CPU minutes with every row's figure the same. A 2-core machine would need about an hour. The coupling capacitors were kept, because removing or grounding them changes what the rows measure.

@@ -120,7 +120,7 @@ Every figure in this section comes from one `signoff run signoff/kontra_rail.tom
 | Output within 2 % after the supply ramp starts | as above | 112.5 | 131.6 to 132.3 | 188.9 | | us | power_up |
 | Output after the supply ramp | as above, 140 us to 150 us after the ramp ends | 1.7882 | 1.7961 to 1.8083 | 1.8120 | | V | power_up |
 | Input current on a restart | above the load, en low for 100 us at 10 mA, then high | 20.1 | 30.9 | 38.2 | at most 40 (project) | mA | startup |
-| Start-up overshoot | no load and 10 mA | 0 | 0 to 0.192 | 0.332 | | mV | startup |
+| Start-up overshoot | no load and 10 mA | 0 | 0 to 0.191 | 0.333 | | mV | startup |
 | Bias start-up | enable to bias current within 10 % | 0.84 | 0.88 | 1.58 | at most 20 | us | startup |
 | Further fall after a 5 us low pulse on en | 10 mA, below the output when en returns | 19.0 | 25.2 | 42.8 | at most 35 at tt (project), at most 60 (project) | mV | enable_pulse |
 | Further fall after a dip of vin to 1.0 V | en tied to vin, 10 mA | 0 | 0 | 0 | at most 35 at tt (project), at most 60 (project) | mV | enable_pulse |
@@ -226,7 +226,7 @@ When en falls, MPU pulls the pass gate to the pass well within 0.41 us to 0.75 u
 
 ### Trim writes
 
-The trim pins are read all the time, with no latch, so you can change the code while the regulator is enabled. Change one code at a time: neighbouring codes differ in one pin, and on every one-code step in both directions the output leaves the two codes' levels by at most 0.361 mV (trim_skew, 1 mA, every corner). A write that changes several pins passes through the codes that the pins spell while they arrive. If one of those lies above both end codes, the output rises toward it and comes back down only at the load's rate, because the pass device can only source current. At 1 mA the output falls about 1 mV/us, and with no load only the divider's current of about 5 uA discharges it. A higher code is reached through the loop, and the trim bench reads each new code 30 us to 40 us after it changes at 1 mA.
+The trim pins are read all the time, with no latch, so you can change the code while the regulator is enabled. Change one code at a time: neighbouring codes differ in one pin, and on every one-code step in both directions the output leaves the two codes' levels by at most 0.865 mV (trim_skew, 1 mA, every corner). A write that changes several pins passes through the codes that the pins spell while they arrive. If one of those lies above both end codes, the output rises toward it and comes back down only at the load's rate, because the pass device can only source current. At 1 mA the output falls about 1 mV/us, and with no load only the divider's current of about 5 uA discharges it. A higher code is reached through the loop, and the trim bench reads each new code 30 us to 40 us after it changes at 1 mA.
 
 ### Open pins
 
