@@ -62,13 +62,13 @@ kit:
 # Draw the error amplifier, the pass stage and the divider
 gds: $(GDS) $(PASS_GDS) $(DIVIDER_GDS)
 
-$(GDS): layout/error_amp.py | kit
+$(GDS): layout/error_amp.py layout/canvas.py | kit
 	$(PYTHON_EXE) layout/error_amp.py $@
 
-$(PASS_GDS): layout/pass_stage.py | kit
+$(PASS_GDS): layout/pass_stage.py layout/canvas.py | kit
 	$(PYTHON_EXE) layout/pass_stage.py $@
 
-$(DIVIDER_GDS): layout/divider.py | kit
+$(DIVIDER_GDS): layout/divider.py layout/canvas.py | kit
 	$(PYTHON_EXE) layout/divider.py $@
 
 # Extract them into the netlists that every bench simulates

@@ -24,6 +24,10 @@ xmrb pg vin vw vw sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58
 * hold the gate at the well while disabled
 xmpu pg en_i vw vw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long and narrow, pA leakage and a few fF on pg
 
+* The well's junction to the substrate has no device here, because LVS would refuse it.
+* layout/well_junction.py adds it to the extraction from the drawn well, so a run on
+* this schematic alone lacks it.
+
 * discharge vout while disabled
 xrdis vout dis gnd sky130_fd_pr__res_high_po w=2.85 l=40 $ about 4.7 kOhm, wide for the 0.4 mA peak
 xmdis dis en_b gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on resistance well below the resistor's

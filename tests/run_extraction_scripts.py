@@ -53,11 +53,8 @@ def same_device(expected, found):
     return crossed and all(near(parameters[swap[key]], wanted[key]) for key in SIDES)
 
 
-def judge_fold(case, folder):
-    """Return a list of faults; empty when the case passes."""
-    wanted = expectations(case.read_text())
-    output = folder / "folded.spice"
-    run = subprocess.run([sys.executable, str(FOLD), str(case), str(output)], capture_output=True, text=True)
+def outcome(wanted, run, output):
+    """Judge a case that expects a refusal, or a run that failed; None when the figures must be read."""
     if [["refused"]] == wanted:
         faults = [] if run.returncode != 0 else ["a refusal was expected, the script wrote a netlist"]
         if output.exists():
@@ -65,6 +62,17 @@ def judge_fold(case, folder):
         return faults
     if run.returncode != 0:
         return [f"script failed: {run.stderr.strip()}"]
+    return None
+
+
+def judge_fold(case, folder):
+    """Return a list of faults; empty when the case passes."""
+    wanted = expectations(case.read_text())
+    output = folder / "folded.spice"
+    run = subprocess.run([sys.executable, str(FOLD), str(case), str(output)], capture_output=True, text=True)
+    early = outcome(wanted, run, output)
+    if early is not None:
+        return early
 
     faults = []
     summary = SUMMARY.search(run.stdout)
@@ -121,13 +129,9 @@ def judge_junction(case, folder):
     output = folder / "junction.spice"
     run = subprocess.run([sys.executable, str(JUNCTION), str(gds), "well_case", "vw", str(netlist), str(output)],
                          capture_output=True, text=True)
-    if [["refused"]] == wanted:
-        faults = [] if run.returncode != 0 else ["a refusal was expected, the script wrote a netlist"]
-        if output.exists():
-            faults.append("a refusal left an output behind")
-        return faults
-    if run.returncode != 0:
-        return [f"script failed: {run.stderr.strip()}"]
+    early = outcome(wanted, run, output)
+    if early is not None:
+        return early
 
     faults = []
     summary = WELL.search(run.stdout)
