@@ -322,6 +322,11 @@ The plan for putting the soft start to sleep once the output is up was reviewed 
      - A latch that never sets passes
      - ``iq`` holds en low until 10 us and averages the input less the output current over 250 us to 300 us of the run, 240 us to 290 us after en rises. ``startup`` prints the soft start's own current after start-up, the copy's current read as top's voltage over its nominal 600 kOhm, and the time of the set.
      - ``startup`` at every corner: 0.00003 uA to 0.00008 uA of the copy's current after start-up (row softstart_asleep, at most 0.5 uA). The latch sets 98.4 us (slow_passives_low) to 200.3 us (fast_passives_high), 155.3 us at tt, after en rises. startup also prints the output once the soft start sleeps, 1.8093 V unloaded and 1.7961 V at 10 mA at tt, but refuses it outside 1.7 V to 1.9 V. The short ``asleep`` bench runs one regulator at 10 mA from an en edge and gives the output 240 us to 290 us after it, refused only if the latch has not set: 1.7885 V (slow) to 1.7981 V (fast), 1.7961 V at tt (row startup_output, 1.76 V to 1.84 V). One planted fault leaves hold to the copy's amplifier, as before the latch (``tests/faults/hold_left_to_copy.patch``): once the copy sleeps, ready falls, the amplifier's bias line is grounded and the loop opens, and the asleep bench's output falls to 0.711 V to 1.259 V over the corners in the faults check of the sign-off run (0.980 V at tt in a ``signoff sim`` of the asleep bench on a patched copy), which row startup_output catches (``doc/failures/bench-fault-aim-guarded-output.md``).
+   * - DS1
+     - Short en-low restarts and deep vin dips draw above the current limit, which exceeds 80 mA at ss, 3.6 V, 85 C
+     - Misleads supply, decoupling and heat sizing
+     - Datasheet and README narrowed, no circuit change
+     - Scratch decks, no row
 
 The enable pulse now runs at every corner. After a 5 us low pulse on en at 10 mA, the output falls a further 18.9 mV (fast) to 42.5 mV (slow) after en returns (row enable_pulse_fall_corners, at most 60 mV), 25.1 mV at tt (row enable_pulse_fall, at most 35 mV at tt). A dip of vin with en high, which the review named as not run, is run by ``vin_dip`` at tt, slow and fast (``signoff sim signoff/kontra_rail.toml vin_dip --corner CORNER``, separate from the sign-off run): vin falls from 3.3 V to 1.8 V in 10 us, stays there 20 us and rises back in 10 us, at 10 mA. The latch stays set through the dip (sleep reads 3.3 V, at vin, when the dip starts), so the soft start does not run again and the loop alone brings the output back: the input current above the load peaks at 30.7 mA at tt, 26.5 mA at slow and 33.1 mA at fast, below the current limit of each corner, the output falls to 1.684 V at tt and fast and 1.676 V at slow and is back in its 2 % band 4.3 us at tt (4.2 us to 5.0 us) after vin starts to rise. The charge that the latch's switches inject into fb when they move was not measured on its own; the rows above whose benches run past the set (startup_output, softstart_asleep, quiescent_asleep) are its only check. Run at every corner, the iq bench gives the sleeping current as 21.8 uA at slow, 31.8 uA at tt, 41.8 uA at fast, 28.8 uA at slow_passives_low and 31.6 uA at fast_passives_high (``signoff sim signoff/kontra_rail.toml iq --corner CORNER``, separate runs on the same circuit), with no row beyond tt.
 

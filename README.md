@@ -69,6 +69,8 @@ One `signoff run signoff/kontra_rail.toml` gives the figures below, and it ends 
 | Drop of the drawn vin and vout paths at 10 mA, worst finger to the pin | at most 7 (project) | 2.97 | | mV |
 | Electromigration use at 80 mA: met1 column, cut array, strap | at most 1 each (project) | 0.36, 0.23, 0.59 | | |
 
+The current limit of 37.4 mA to 79.5 mA, and the short's dissipation of 0.29 W at fast and 3.6 V, hold at the five corners at their own input voltages. With slow transistors at 3.6 V and 85 C the current limit exceeds 80 mA, which fails the project's current_limit row, and the short dissipates more than 0.29 W.
+
 The output after trim is the distance from 1.8 V of the code that `trim_search` picks from all 16 in one run of each draw, and every draw picked code 0 or +1. Its limit is half of the 0.7 % step that trim_step_max admits. The model rows come from the `model` bench. model_agreement and the model's own undershoot are judged at tt and printed at every corner (the worst column gives the worst of those prints), and the trim comparison is judged at every corner. The current out of vin with the output held is clipped at zero where current flows into vin, and its largest value is the pass device's leakage with 1.8 V across it. Load regulation from 0.1 mA equals the undershoot at every corner, so the undershoot figure is the static drop after the step and the output never dips below it. Load regulation from no load comes from the function bench of the same run, which reads 1.8109 V with no load, 1.8057 V at 0.1 mA and 1.7961 V at 10 mA at tt.
 
 The quiescent current is the input less the output current, averaged 240 us to 290 us after en rises, when the soft start has gone to sleep. Before the soft start, the pin pull-downs, the Gray-coded trim tree, the switched pass well and the reverse block were added, the sign-off run of the circuit then gave 29.5 uA of quiescent current, 31.8 us of start-up at tt and 59.2 us at the slow corner, and an input current peak after enable of 126 mA at tt and 189 mA at ss, 3.6 V, -40 C. With those blocks and the soft start awake the quiescent current was 41.0 uA, read from an operating point with en high. `doc/design_review.rst` gives the cases that led to those blocks and to the soft start's sleep with the runs that show each fixed, and the sleep current block by block.
@@ -83,7 +85,7 @@ Each drawn block is also judged alone, by `signoff run` of its own configuration
 
 Seven planted faults are caught by the faults checks. The missing twin sink (MLD left out of the schematic and the layout) is caught by input_offset at -15.6 to -9.3 mV. The current cap cut tenfold in the schematic and the layout is caught by the model's own undershoot, 423 mV at tt, while model_agreement still passes because the model and the transistors fall together. The pull-down left out of the pin buffer, the one cell that the control block places for en and the four trim pins, is caught by floating_output, whose output reaches 1.792 V at fast_passives_high with en open. The amplifier's hold left to the soft start's copy, so that the loop opens once the copy sleeps, is caught by startup_output on the short `asleep` bench, whose output at 10 mA falls to 0.711 V at worst (ss, low passives) in the faults check, and to 0.980 V at tt in a `signoff sim` of a patched copy. The missing contact column of one pair finger's drain is caught by LVS in `signoff/error_amp.toml`, the n-tap strips left out between the pass device's rows by Magic's latch-up rule LU.3 in `signoff/pass_stage.toml`, and the feed-forward capacitor's via3 array left out by LVS in `signoff/divider.toml`.
 
-`signoff/pending`, which CI prints, lists what is not built yet: the model's half of three review cases (a dynamic agreement figure, a path from vin, and unknown pins), the output's lag behind the soft start that PR1's run names, the wiring between blocks and the divider's Kelvin sense from the review of the plan for the whole macro, the amplifier's shifter sinks drawn side by side, the drawn bias and control blocks and the macro with its LEF, a model that follows vin and the new pin behaviour, and the capless variant. Two rows say where the plan, which lies outside the project, still quotes figures that no longer hold.
+`signoff/pending`, which CI prints, lists what is not built yet: the model's half of three review cases (a dynamic agreement figure, a path from vin, and unknown pins), the output's lag behind the soft start that PR1's run names, the wiring between blocks and the divider's Kelvin sense from the review of the plan for the whole macro, the amplifier's shifter sinks drawn side by side, the drawn bias and control blocks and the macro with its LEF, a model that follows vin and the new pin behaviour, and the capless variant. One row holds the current limit with slow transistors at 3.6 V and 85 C, which misses its row. Two rows say where the plan, which lies outside the project, still quotes figures that no longer hold.
 
 ## Layout
 

@@ -12,14 +12,14 @@ Around that loop, the bias block holds a soft start that charges the output in a
 - Regulation with 300 mV of headroom at 10 mA
 - 31.7 uA quiescent current at 3.3 V in once the soft start sleeps, 1.7 nA while disabled (tt)
 - Stable with 1 uF and 10 mOhm to 0.3 Ohm of ESR, at least 79.0 deg of phase margin from 10 uA to 10 mA
-- At least 47.7 dB of supply rejection at 10 kHz
-- Soft start: at most 34.8 mA above the load while the output charges after enable, 37.7 mA on a 100 us supply ramp with en tied to vin and 38.2 mA on a restart, with no spike at enable. The soft start then sleeps and draws 0.14 uA
+- At least 47.7 dB of supply rejection at 10 kHz at 3.3 V in and 10 mA
+- Soft start: at most 34.8 mA above the load while the output charges after enable, with no spike at enable on a start-up from a discharged output, 37.7 mA on a 100 us supply ramp with en tied to vin and 38.2 mA on a restart after en has been low for 100 us (a shorter low pulse draws more, see Soft start). The soft start then sleeps and draws 0.14 uA
 - 4-bit trim of the output from -3.8 % to +3.6 % in steps of about 0.5 %, Gray-coded so that a one-code write changes one pin
 - Open en and trim pins held low by pull-downs that need no bias, so an unconnected part stays off at code 0
 - Reverse blocking when vin falls below vout: at most 7.1 uA out of vin while vin collapses under a charged output
 - Enable input that pulls the pass gate to its well and discharges the output while low
 - Only 5 V devices, so no device sees more than its rating at 3.6 V
-- Error amplifier, pass stage and divider drawn, with vin and vout paths rated for the 80 mA current limit
+- Error amplifier, pass stage and divider drawn, with vin and vout paths rated for 80 mA
 - A real-number SystemVerilog model, characterised from the transistors at each corner, for Icarus Verilog and Verilator
 
 ## Block diagram
@@ -127,7 +127,7 @@ Every figure in this section comes from one `signoff run signoff/kontra_rail.tom
 | Input current on the recovery from a dip of vin to 1.8 V | above the load, en high, soft start asleep, 10 mA, tt, slow and fast only, separate `signoff sim` runs | 26.6 | 30.8 | 33.3 | | mA | vin_dip |
 | Pass gate off after en falls | pg within 10 mV of the pass well, no load | 0.41 | 0.41 | 0.75 | | us | disable |
 | Output discharge | from en falling to the output at 0.1 V, no load | 13.1 | 15.0 | 17.5 | | ms | disable |
-| Current limit | vout shorted to gnd | 37.4 | 62.6 | 79.5 | 32 to 80 (project) | mA | startup |
+| Current limit | vout shorted to gnd, the five corners at their own input voltages | 37.4 | 62.6 | 79.5 | 32 to 80 (project) | mA | startup |
 | Trim step | between adjacent codes from -8 to +7, 1 mA, and ss at 3.6 V and ff at 2.1 V in | 0.4633 | 0.4637 to 0.5333 | 0.5334 | 0.3 to 0.7 | % | trim |
 | Output after trim | 2.1 V in, 1 mA, 40 mismatch draws, the code nearest 1.8 V, tt, slow and fast only | 0.004 | 0.25 to 4.49 | 4.58 | at most 6.3 (project) | mV | trim_search |
 | Output change at trim code -8 | against code 0, 1 mA, and ss at 3.6 V and ff at 2.1 V in | -3.841 | -3.840 | -3.835 | | % | trim |
@@ -150,7 +150,9 @@ The output after trim is the distance from 1.8 V of the code that a search over 
 
 The quiescent current is the input less the output current, so the output capacitor's charge does not count. It was 29.5 uA at tt in the sign-off run before the soft start, the pin pull-downs, the Gray-coded trim tree, the switched pass well and the reverse block were added, and 41.0 uA with them before the soft start slept, both read from an operating point with en high. The iq bench now starts from an en edge, so the latch sets as in use. The quiescent current at the other corners has no row; the runs that printed it are `signoff sim signoff/kontra_rail.toml iq --corner CORNER`, on the same circuit as the sign-off run. The recovery from a vin dip comes from `signoff sim signoff/kontra_rail.toml vin_dip --corner CORNER` at tt, slow and fast, also separate from the sign-off run; the bench sets vin itself, 3.3 V at every corner.
 
-A bias settling time of 0 us means that the bias current was already within its band when the 10 ms ramp ended. The line regulation, load regulation, trim range, soft-start time, the time until the soft start sleeps, overshoot, gate and discharge times, current limit, well level and the output after the 100 us supply ramp are printed by their benches beside the judged figures, and no limit applies to them. The current out of vin with the output held is clipped at zero where current flows into vin instead. Its largest value, 619 nA with vin at 0 V at the fast corners, is the pass device's channel leakage with 1.8 V across it and its gate at its source.
+The supply rejection rows hold at 3.3 V in and 10 mA. The rejection falls toward 2.1 V in, where the pass device leaves saturation.
+
+A bias settling time of 0 us means that the bias current was already within its band when the 10 ms ramp ended. The line regulation, load regulation, trim range, soft-start time, the time until the soft start sleeps, overshoot, gate and discharge times, well level and the output after the 100 us supply ramp are printed by their benches beside the judged figures, and no limit applies to them. The current out of vin with the output held is clipped at zero where current flows into vin instead. Its largest value, 619 nA with vin at 0 V at the fast corners, is the pass device's channel leakage with 1.8 V across it and its gate at its source.
 
 ## Typical curves
 
@@ -206,19 +208,21 @@ From no load the drop is larger. The function bench of the sign-off run reads 1.
 
 ### Current limit and short circuit
 
-MLIM caps the driver current, which limits the pass current to 300 times the cap while the pass device stays saturated. With vout shorted to gnd the current is 62.6 mA at tt and 37.4 mA (slow) to 79.5 mA (fast) over the corners (startup). The cap follows the bias current, which explains the two-to-one spread. In a short the whole input voltage falls across the pass device, so it dissipates vin times the limit, 0.21 W at tt and at most 0.29 W (fast, 3.6 V). kontra-rail has no thermal shutdown and no foldback, so you must limit the duration of a short in your system.
+MLIM caps the driver current, which limits the pass current to 300 times the cap while the pass device stays saturated. With vout shorted to gnd the current is 62.6 mA at tt and 37.4 mA (slow) to 79.5 mA (fast) at the five corners, each at its own input voltage (startup). The cap follows the bias current, and the limit also rises with the input voltage. The five corners run slow transistors only at 2.1 V. With slow transistors at 3.6 V and 85 C the current limit exceeds 80 mA, which fails the project's current_limit row (32 mA to 80 mA) and lies above the 80 mA that the pass stage's vin and vout paths are rated for. In a short the whole input voltage falls across the pass device, so it dissipates vin times the limit, 0.21 W at tt and 0.29 W at fast and 3.6 V, and more than 0.29 W with slow transistors at 3.6 V and 85 C. kontra-rail has no thermal shutdown and no foldback, so you must limit the duration of a short in your system.
 
 ### Soft start
 
-When en rises, the bias current is within 10 % of its final value after 0.83 us to 1.64 us. The soft start then copies vref onto a 600 kOhm res_high_po resistor and charges an 11 pF MIM capacitor, the ramp, from a twentieth of that current (0.1 uA at tt), so its time follows a resistor and a capacitor, not the bias current. While the ramp lies below half of vref, a comparator pair injects current into fb and third that falls as the ramp rises, and the loop, holding fb at vref, keeps vout below its final level by the injected share. vref itself is never ramped, so the amplifier's input pair works at its normal common mode. The amplifier is held off until the soft start's copy of vref is up, so the pass gate is released without a spike, and the ramp starts only once the amplifier is biased and the trim tree's switches can pass fb. Once the ramp passes half of vref the injection is zero. The noise run at tt (`signoff sim signoff/kontra_rail.toml noise --corner tt`, an AC run about the operating point, repeated on the circuit with the latch) gives 53.4 uV rms from 10 Hz to 10 MHz, as it did before the soft start was added.
+When en rises, the bias current is within 10 % of its final value after 0.83 us to 1.64 us. The soft start then copies vref onto a 600 kOhm res_high_po resistor and charges an 11 pF MIM capacitor, the ramp, from a twentieth of that current (0.1 uA at tt), so its time follows a resistor and a capacitor, not the bias current. While the ramp lies below half of vref, a comparator pair injects current into fb and third that falls as the ramp rises, and the loop, holding fb at vref, keeps vout below its final level by the injected share. vref itself is never ramped, so the amplifier's input pair works at its normal common mode. The amplifier is held off until the soft start's copy of vref is up, so on a start-up from a discharged output the pass gate is released without a spike, and the ramp starts only once the amplifier is biased and the trim tree's switches can pass fb. Once the ramp passes half of vref the injection is zero. The noise run at tt (`signoff sim signoff/kontra_rail.toml noise --corner tt`, an AC run about the operating point, repeated on the circuit with the latch) gives 53.4 uV rms from 10 Hz to 10 MHz, as it did before the soft start was added.
 
-The input current above the load stays below 34.8 mA (slow_passives_low), 27.5 mA at tt, with no load and at 10 mA, the enable edge included, and the output is within 2 % of its final value 57.4 us to 96.2 us after en rises (startup). Size the input supply, or the decoupling at vin, for about 40 mA above your load during start-up, since a supply ramp or a restart draws more (below). The current limit does not set the start-up time. Only a 1 uF output was simulated. The ramp sets the output's rate of rise, so a larger capacitor would draw more current in proportion; no bench runs one.
+The input current above the load stays below 34.8 mA (slow_passives_low), 27.5 mA at tt, with no load and at 10 mA, the enable edge included, and the output is within 2 % of its final value 57.4 us to 96.2 us after en rises (startup). Size the input supply, or the decoupling at vin, for about 40 mA above your load during start-up, on a supply ramp and on a restart after en has been low for 100 us (below). After a shorter en-low pulse, of a few microseconds to tens of microseconds, the input current above the load on the restart exceeds 40 mA at tt and fast for a short time, and can exceed the current limit, so the decoupling at vin must supply it. The current limit does not set the start-up time. Only a 1 uF output was simulated. The ramp sets the output's rate of rise, so a larger capacitor would draw more current in proportion; no bench runs one.
 
 Once the ramp has risen well past half of vref, to a detector's trip between 1.0 V and 1.5 V, a latch puts the soft start to sleep: 98.4 us (slow_passives_low) to 200.3 us (fast_passives_high) after en rises, 155.3 us at tt (startup). Series switches then turn off the copy of vref, the ramp current, the comparator's tails and the injection mirror, and the amplifier stays released without them. The copy then draws 0.00003 uA to 0.00008 uA (startup), the soft start as a whole 0.14 uA at tt (iq), and the quiescent current is 31.7 uA at tt. The latch needs no en edge to come up cleared: a capacitor and a weak keeper hold it cleared while vin rises, so en may be tied to vin. With en tied to vin and vin rising from 0 V in 100 us, the input current above the load stays below 37.7 mA (fast), 31.9 mA at tt, unloaded and at 10 mA, and the output is within 2 % of its final value 112.5 us to 188.9 us after vin starts to rise (power_up).
 
-While en is low the latch is cleared and the ramp is preset to third, a third of the output, so the next rising edge of en restarts the soft start from the output's present level. After en is low for 100 us at 10 mA, where the output has fallen to about 0.8 V, the input current above the load on the restart stays below 38.2 mA (fast), 30.9 mA at tt (startup). After a 5 us low pulse on en at 10 mA, the output stands at 1.745 V when en returns at tt, falls a further 25.2 mV while the bias and the soft start wake (about 3 us), and is back within its 2 % band 3.2 us after en returns. The further fall is 19.0 mV to 42.8 mV over the corners, the largest at slow, where the bias current is lowest. With en tied to vin, a dip of vin to 1.0 V for 5 us adds no further fall (enable_pulse). The pulse itself discharges the output at the load's rate and through the discharge resistor.
+While en is low the latch is cleared and the ramp is preset to third, a third of the output, so the next rising edge of en restarts the soft start from the output's present level. After en is low for 100 us at 10 mA, where the output has fallen to about 0.8 V, the input current above the load on the restart stays below 38.2 mA (fast), 30.9 mA at tt (startup). After a 5 us low pulse on en at 10 mA, the output stands at 1.745 V when en returns at tt, falls a further 25.2 mV while the bias and the soft start wake (about 3 us), and is back within its 2 % band 3.2 us after en returns. The further fall is 19.0 mV to 42.8 mV over the corners, the largest at slow, where the bias current is lowest. A pulse this short leaves the output only a few percent down, so the ramp's preset, a third of vout, lies close to half of vref and the injection is small. The amplifier wakes with fb below vref and drives the pass gate hard, and neither the soft start nor MLIM bounds that recharge. That gives the restart current above 40 mA at tt and fast (above), while the output returns without overshoot. At slow the current stays below 40 mA. This current comes from scratch decks, one with the enable_pulse bench's conditions and en low for 5 us, and one with a 180 Ohm load, en driven from vin and en low for 2 us to 40 us, and no bench of the sign-off run measures it. With en tied to vin, a dip of vin to 1.0 V for 5 us with 3 us edges adds no further fall (enable_pulse). The pulse itself discharges the output at the load's rate and through the discharge resistor.
 
-A dip of vin with en high does not wake the soft start: the latch stays set, and the loop alone brings the output back. With vin falling from 3.3 V to 1.8 V in 10 us, staying there for 20 us and rising back in 10 us, at 10 mA, the output falls to 1.684 V at tt (1.676 V at slow) while vin is low, and is back within its 2 % band 4.3 us after vin starts to rise (4.2 us to 5.0 us). The input current above the load peaks at 30.8 mA at tt, 26.6 mA at slow and 33.3 mA at fast, below the current limit at each corner (`signoff sim signoff/kontra_rail.toml vin_dip --corner CORNER` at tt, slow and fast, the runs of `make datasheet`, separate from the sign-off run; the bench sets vin itself). The pass device's headroom returns only as fast as vin rises, which would explain why the peak stays below the limit, but no run separated it, and no faster return of vin was run. With the soft start asleep, nothing but the current limit (37.4 mA to 79.5 mA) bounds the recharge, so decouple vin for it if your input can dip and return within microseconds.
+A dip of vin to 1.8 V with en high does not wake the soft start: the latch stays set, and the loop alone brings the output back. With vin falling from 3.3 V to 1.8 V in 10 us, staying there for 20 us and rising back in 10 us, at 10 mA, the output falls to 1.684 V at tt (1.676 V at slow) while vin is low, and is back within its 2 % band 4.3 us after vin starts to rise (4.2 us to 5.0 us). The input current above the load peaks at 30.8 mA at tt, 26.6 mA at slow and 33.3 mA at fast, below the current limit at each corner (`signoff sim signoff/kontra_rail.toml vin_dip --corner CORNER` at tt, slow and fast, the runs of `make datasheet`, separate from the sign-off run; the bench sets vin itself). The pass device's headroom returns only as fast as vin rises, which would explain why the peak stays below the limit, but no run separated it, and no faster return from 1.8 V was run. After a dip like this one, with the soft start asleep, nothing but the current limit bounds the recharge, so decouple vin for it if your input can dip and return within microseconds.
+
+A dip that takes vin below what the bias needs draws more than the current limit when vin returns fast, for the same reason as a restart after a short en-low pulse. Scratch decks at 10 mA, with en high or tied to vin, gave that current for vin at 1.0 V for 5 us and at 0.5 V for 20 us, back within 1 us, at tt, at ss with high passives and at ff with low passives, both at 3.3 V and -40 C. The decoupling at vin must supply that current if your input can fall this far. The enable_pulse bench's dip to 1.0 V returns in 3 us, and its input current is not measured.
 
 ### Disable
 
