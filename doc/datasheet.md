@@ -218,7 +218,7 @@ The input current above the load stays below 34.8 mA (slow_passives_low), 27.5 m
 
 Once the ramp has risen well past half of vref, to a detector's trip between 1.0 V and 1.5 V, a latch puts the soft start to sleep: 98.4 us (slow_passives_low) to 200.3 us (fast_passives_high) after en rises, 155.3 us at tt (startup). Series switches then turn off the copy of vref, the ramp current, the comparator's tails and the injection mirror, and the amplifier stays released without them. The copy then draws 0.00003 uA to 0.00008 uA (startup), the soft start as a whole 0.14 uA at tt (iq), and the quiescent current is 31.7 uA at tt. The latch needs no en edge to come up cleared: a capacitor and a weak keeper hold it cleared while vin rises, so en may be tied to vin. With en tied to vin and vin rising from 0 V in 100 us, the input current above the load stays below 37.7 mA (fast), 31.9 mA at tt, unloaded and at 10 mA, and the output is within 2 % of its final value 112.5 us to 188.9 us after vin starts to rise (power_up).
 
-While en is low the latch is cleared and the ramp is preset to third, a third of the output, so the next rising edge of en restarts the soft start from the output's present level. After en is low for 100 us at 10 mA, where the output has fallen to about 0.8 V, the input current above the load on the restart stays below 38.2 mA (fast), 30.9 mA at tt (startup). After a 5 us low pulse on en at 10 mA, the output stands at 1.745 V when en returns at tt, falls a further 25.2 mV while the bias and the soft start wake (about 3 us), and is back within its 2 % band 3.2 us after en returns. The further fall is 19.0 mV to 42.8 mV over the corners, the largest at slow, where the bias current is lowest. A pulse this short leaves the output only a few percent down, so the ramp's preset, a third of vout, lies close to half of vref and the injection is small. The amplifier wakes with fb below vref and drives the pass gate hard, and neither the soft start nor MLIM bounds that recharge. That gives the restart current above 40 mA at tt and fast (above), while the output returns without overshoot. At slow the current stays below 40 mA. This current comes from scratch decks, one with the enable_pulse bench's conditions and en low for 5 us, and one with a 180 Ohm load, en driven from vin and en low for 2 us to 40 us, and no bench of the sign-off run measures it. With en tied to vin, a dip of vin to 1.0 V for 5 us with 3 us edges adds no further fall (enable_pulse). The pulse itself discharges the output at the load's rate and through the discharge resistor.
+While en is low the latch is cleared and the ramp is preset to third, a third of the output, so the next rising edge of en restarts the soft start from the output's present level. After en is low for 100 us at 10 mA, where the output has fallen to about 0.8 V, the input current above the load on the restart stays below 38.2 mA (fast), 30.9 mA at tt (startup). After a 5 us low pulse on en at 10 mA, the output stands at 1.745 V when en returns at tt, falls a further 25.2 mV while the bias and the soft start wake (about 3 us), and is back within its 2 % band 3.2 us after en returns. The further fall is 19.0 mV to 42.8 mV over the corners, the largest at slow, where the bias current is lowest. A pulse this short leaves the output only a few percent down, so the ramp's preset, a third of vout, lies close to half of vref and the injection is small. The amplifier wakes with fb below vref and drives the pass gate hard, and neither the soft start nor MLIM bounds that recharge. That gives the larger restart current named above, while the output returns without overshoot. At slow the current stays below 40 mA. This current comes from scratch decks, one with the enable_pulse bench's conditions and en low for 5 us, and one with a 180 Ohm load, en driven from vin and en low for 2 us to 40 us, and no bench of the sign-off run measures it. With en tied to vin, a dip of vin to 1.0 V for 5 us with 3 us edges adds no further fall (enable_pulse). The pulse itself discharges the output at the load's rate and through the discharge resistor.
 
 A dip of vin to 1.8 V with en high does not wake the soft start: the latch stays set, and the loop alone brings the output back. With vin falling from 3.3 V to 1.8 V in 10 us, staying there for 20 us and rising back in 10 us, at 10 mA, the output falls to 1.684 V at tt (1.676 V at slow) while vin is low, and is back within its 2 % band 4.3 us after vin starts to rise (4.2 us to 5.0 us). The input current above the load peaks at 30.8 mA at tt, 26.6 mA at slow and 33.3 mA at fast, below the current limit at each corner (`signoff sim signoff/kontra_rail.toml vin_dip --corner CORNER` at tt, slow and fast, the runs of `make datasheet`, separate from the sign-off run; the bench sets vin itself). The pass device's headroom returns only as fast as vin rises, which would explain why the peak stays below the limit, but no run separated it, and no faster return from 1.8 V was run. After a dip like this one, with the soft start asleep, nothing but the current limit bounds the recharge, so decouple vin for it if your input can dip and return within microseconds.
 
